@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
 
-rtl: build/rtl/bb_ctrl.spice
+rtl: build/rtl/bb_ctrl.spice build/rtl/bb_ctrl_cosim.spice
 
 build/rtl/bb_ctrl.json: rtl/bb_ctrl.sv rtl/synth.tcl
 	@mkdir -p build/rtl
@@ -33,7 +33,30 @@ build/rtl/bb_ctrl.spice: build/rtl/bb_ctrl.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice --top bb_ctrl --rtl rtl/bb_ctrl.sv \
 		--power VDDD --ground VSS --output $@
 
-.PHONY: test sim
+build/rtl/bb_ctrl_cosim.spice: build/rtl/bb_ctrl.spice scripts/cosim_ctrl.py
+	python3 scripts/cosim_ctrl.py build/rtl/bb_ctrl.v build/rtl/bb_ctrl.spice --kit-verilog $(KIT)/verilog \
+		--liberty $(KIT)/lib --output build/rtl
+
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := bb_ccarray
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout
+layout: $(LAYOUTS) doc/core_layout.png
+
+# Magic exits 0 after a failing script, so only a fresh GDS counts
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/pcell.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+doc/core_layout.png: build/layout/bb_ccarray.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+.PHONY: test sim sndr-record
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build
@@ -44,3 +67,9 @@ sim: all
 	signoff sim signoff/baker_bridge.toml channel --corner typ
 	python3 scripts/plot_channel.py build/signoff/baker_bridge.sim.channel/spec/channel/typ doc/channel_typ.png \
 		--title 'tracking state, 0 and -12 dBFS bursts, typ (signoff sim channel)'
+
+# Long whole-channel records at typ, too long for CI. CYCLES=2048 gives the record that the
+# model's in-band noise is compared with.
+CYCLES ?= 1024
+sndr-record: all
+	CHANNEL_RECORD=$(CYCLES) signoff sim signoff/baker_bridge.toml channel --corner typ --at level_db=0,-6

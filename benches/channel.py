@@ -12,18 +12,33 @@ from bench import QUANTIZER_SPAN, balance, code_sources, environment, includes, 
 
 TONE = 5e6
 FULL_SCALE = 0.028
+CLOCK = 200e6
+BAND = (3.125e6, 6.875e6)
+RECORD_START = 250e-9
+FIRST, SECOND = 50e-9, 650e-9
+SETTLE = 200e-9
+
+# the controller's power comes from this much of the first burst with the controller as kit cells
+CONTROLLER_SLICE = (100e-9, 250e-9)
 
 
-def burst_deck(header, netlist, code, cs_pf, stop):
-    amplitude = FULL_SCALE
-    first, second = 50e-9, 650e-9
+def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, tone=None):
+    """Two bursts, or with `tone` = (frequency, amplitude) one tone from the same start."""
+    scale = 2 ** (3 - gain_code)
+    if tone is None:
+        # full scale from the first burst, a quarter of it from the second, phase-continuous
+        sources = [f'vin1 src mid sin(0 {FULL_SCALE * scale} {TONE} {FIRST} 0 0)',
+                   f'vin2 mid 0 sin(0 {-0.75 * FULL_SCALE * scale} {TONE} {SECOND} 0 0)']
+    else:
+        sources = [f'vin1 src 0 sin(0 {tone[1] * scale} {tone[0]} {FIRST} 0 0)']
+    gain_pins = ['vdda' if gain_code & 2 else '0', 'vdda' if gain_code & 1 else '0']
     body = [
         'channel bursts',
-        includes(header, netlist),
+        includes(header, netlist, controller),
         f'.param code={code}',
         'vdda vdda 0 {vdd}',
         'vddd vddd 0 {vdd}',
-        *references(),
+        *references(scale=scale),
         f'vqp vqp_src 0 {{vdd/2+{QUANTIZER_SPAN}}}',
         'rqp vqp_src vqp 100',
         f'vqn vqn_src 0 {{vdd/2-{QUANTIZER_SPAN}}}',
@@ -34,16 +49,14 @@ def burst_deck(header, netlist, code, cs_pf, stop):
         'vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})',
         'rrst rst_src rst_n 1k',
         *code_sources('cc', 'code', 6),
-        # full scale from the first burst, a quarter of it from the second, phase-continuous
-        f'vin1 src mid sin(0 {amplitude} {TONE} {first} 0 0)',
-        f'vin2 mid 0 sin(0 {-0.75 * amplitude} {TONE} {second} 0 0)',
+        *sources,
         f'xelement src elem 0 bvd_element cs={cs_pf}p',
         'cpad elem 0 0.1p',
-        'xchannel elem vdda vddd 0 vcm vrefp vrefn vqp vqn clk rst_n 0 cc5 cc4 cc3 cc2 cc1 cc0 0 0 0 0 vdda vdda',
-        '+ up dn code2 code1 code0 cal_done trim5 trim4 trim3 trim2 trim1 trim0 baker_bridge',
-        # Gear at reltol 1e-3 takes about 40 % of the points that 1e-4 needs here. Trapezoidal steps
-        # take fewer still, but stopped at fast_hot with a timestep too small at VCM.
-        '.options method=gear reltol=1e-3',
+        'xchannel elem vdda vddd 0 vcm vrefp vrefn vqp vqn clk rst_n 0 cc5 cc4 cc3 cc2 cc1 cc0 0 0 0 0',
+        f'+ {" ".join(gain_pins)} up dn code2 code1 code0 cal_done trim5 trim4 trim3 trim2 trim1 trim0 baker_bridge',
+        # With the controller as events, gear took 1.4 times the points of trapezoidal steps,
+        # whatever trtol was, so the bursts run trapezoidal.
+        '.options method=trap reltol=1e-3',
         f'.tran 0.1n {stop} 0 0.1n',
         '.control',
         'set wr_singlescale',
@@ -56,13 +69,36 @@ def burst_deck(header, netlist, code, cs_pf, stop):
         '.endc',
         '.end',
     ]
-    return '\n'.join(body) + '\n', first, second
+    return '\n'.join(body) + '\n'
+
+
+def supply_power(folder, start, stop):
+    time, columns = measure.read_table(folder / 'power.txt', 14)
+    return measure.average_power(time, columns[0::2], columns[1::2], start, stop)
+
+
+def record(folder, header, netlist, code, cs_pf, gain_code, vdd, cycles, level_db):
+    """A long record of one coherent tone near 5 MHz, and its SNDR in band."""
+    periods = round(TONE * cycles / CLOCK)
+    frequency = periods * CLOCK / cycles
+    stop = RECORD_START + cycles / CLOCK
+    amplitude = FULL_SCALE * 10 ** (level_db / 20)
+    run_deck(folder, 'record', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events', (frequency, amplitude)))
+    time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
+    instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
+    state = measure.state_from_bits(sampled, vdd / 2)[instants > RECORD_START][-cycles:]
+    if len(state) != cycles:
+        raise SystemExit(f'the record holds {len(state)} clocks, not {cycles}')
+    print(f'tone_mhz = {frequency / 1e6:.4f}')
+    print(f'sndr_db = {measure.sndr_db(state, CLOCK, frequency, BAND):.2f}')
+    print(f'rail_share = {np.mean((state == 0) | (state == 7)):.3f}')
 
 
 def main():
     folder, header, netlist = environment()
     vdd = float(os.environ['SIGNOFF_VDD'])
     cs_pf = float(os.environ.get('SIGNOFF_CS_PF', '1.6'))
+    gain_code = int(float(os.environ.get('SIGNOFF_GAIN_CODE', '3')))
     stop = float(os.environ.get('CHANNEL_STOP', '1.25e-6'))
 
     crossing, unit_ff = balance(folder, header, netlist, cs_pf)
@@ -70,25 +106,38 @@ def main():
     print(f'balance_code = {code}')
     print(f'bridge_residual_ff = {(crossing - code) * unit_ff:.2f}')
 
-    text, first, second = burst_deck(header, netlist, code, cs_pf, stop)
-    run_deck(folder, 'bursts', text)
+    # a long SNDR record in place of the bursts, which no row of the sign-off asks for
+    if 'CHANNEL_RECORD' in os.environ:
+        record(folder, header, netlist, code, cs_pf, gain_code, vdd, int(os.environ['CHANNEL_RECORD']),
+               float(os.environ.get('SIGNOFF_LEVEL_DB', '0')))
+        return
 
+    run_deck(folder, 'bursts', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events'))
     time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
     instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
     state = measure.state_from_bits(sampled, vdd / 2)
-    settle = 200e-9
-    full = measure.tone(instants, state, TONE, first + settle, second)
-    reduced = measure.tone(instants, state, TONE, second + settle, stop)
+    full = measure.tone(instants, state, TONE, FIRST + SETTLE, SECOND)
+    reduced = measure.tone(instants, state, TONE, SECOND + SETTLE, stop)
     print(f'tone_full_levels = {full:.4f}')
     print(f'tone_reduced_levels = {reduced:.4f}')
     print(f'track_error_db = {measure.track_error_db(full, reduced, 20 * np.log10(4)):.3f}')
+    settled = instants >= FIRST + SETTLE
+    print(f'rail_share = {np.mean((state[settled] == 0) | (state[settled] == 7)):.3f}')
 
-    time, columns = measure.read_table(folder / 'power.txt', 14)
-    powers = measure.average_power(time, columns[0::2], columns[1::2], 100e-9, stop)
-    print(f'power_mw = {sum(powers) * 1e3:.4f}')
-    print(f'ctrl_mw = {powers[1] * 1e3:.4f}')
-    print(f'analog_mw = {powers[0] * 1e3:.4f}')
-    print(f'reference_mw = {sum(powers[2:]) * 1e3:.4f}')
+    # The power figure belongs to the channel at its nominal point only, because the
+    # controller's slice is run there alone.
+    if cs_pf != 1.6 or gain_code != 3:
+        return
+    analog, events_logic, *references_used = supply_power(folder, 100e-9, stop)
+    slice_folder = folder / 'controller_slice'
+    slice_folder.mkdir(exist_ok=True)
+    run_deck(slice_folder, 'slice', burst_deck(header, netlist, code, cs_pf, gain_code, CONTROLLER_SLICE[1], 'cells'))
+    controller = supply_power(slice_folder, *CONTROLLER_SLICE)[1]
+    print(f'power_mw = {(analog + controller + sum(references_used)) * 1e3:.4f}')
+    print(f'ctrl_mw = {controller * 1e3:.4f}')
+    print(f'analog_mw = {analog * 1e3:.4f}')
+    print(f'reference_mw = {sum(references_used) * 1e3:.4f}')
+    print(f'boundary_mw = {events_logic * 1e3:.4f}')
 
 
 if __name__ == '__main__':

@@ -1,4 +1,5 @@
 """Deck writing and the bridge balance search shared by the whole-channel command benches."""
+import json
 import os
 import re
 import subprocess
@@ -34,16 +35,41 @@ def run_deck(folder, name, text):
     return output
 
 
-def includes(header, netlist):
+def includes(header, netlist, controller='cells'):
+    """The cells, the SPICE levels and the controller, either as kit cells or as events."""
     lines = [f'.include "{header}"', f'.include "{netlist}"']
     for level in ('bb_bridge', 'bb_quantizer', 'baker_bridge'):
         lines.append(f'.include "{ROOT / "netlist" / (level + ".spice")}"')
-    lines.append(f'.include "{ROOT / "build" / "rtl" / "bb_ctrl.spice"}"')
+    if controller == 'events':
+        lines.append(f'.include "{ROOT / "build" / "rtl" / "bb_ctrl_cosim.spice"}"')
+        lines += controller_models()
+    else:
+        lines.append(f'.include "{ROOT / "build" / "rtl" / "bb_ctrl.spice"}"')
     # kit standard cells, unless the sign-off command has already put them among the cells
     if not re.search(r'^\.subckt\s+sg13g2_', Path(netlist).read_text(), re.I | re.M):
         lines.append(f'.include "{os.environ.get("PDK_ROOT", "/opt/pdk")}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
     lines.append(f'.include "{ROOT / "benches" / "bvd_element.spice"}"')
     return '\n'.join(lines)
+
+
+def controller_models():
+    """Bridges and the event model of the controller at this corner.
+
+    The data inputs are delayed by the kit Liberty's input-to-register delay and setup, and the
+    outputs by its clock to output, since the kit's cell Verilog has no delays. The Liberty
+    corners are at 125 C for slow and -40 C for fast, not at the temperatures of slow_cold and
+    fast_hot."""
+    vdd = float(os.environ['SIGNOFF_VDD'])
+    liberty = {'tt': 'typ', 'ss': 'slow', 'ff': 'fast'}[os.environ['SIGNOFF_PROCESS']]
+    timing = json.loads((ROOT / 'build' / 'rtl' / 'bb_ctrl_timing.json').read_text())[liberty]
+    program = ROOT / 'build' / 'rtl' / 'bb_ctrl_events.vvp'
+    return [
+        f'.model bb_ctrl_events d_cosim simulation="ivlng" sim_args=["{program}"] delay={timing["output_ns"]}n',
+        f'.model bb_ctrl_data adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={timing["input_ns"]}n fall_delay={timing["input_ns"]}n',
+        f'.model bb_ctrl_clock adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p',
+        f'.model bb_ctrl_drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p',
+        f'.model bb_ctrl_drive_inverted dac_bridge out_low={vdd} out_high=0 t_rise=50p t_fall=50p',
+    ]
 
 
 def code_sources(prefix, code_param, bits):
@@ -55,17 +81,18 @@ def code_sources(prefix, code_param, bits):
     return lines
 
 
-def references(vrefp_ac=''):
-    """VCM and the DAC references at the highest gain, each through 100 ohm."""
+def references(vrefp_ac='', scale=1):
+    """VCM and the DAC references, each through 100 ohm; the span grows by `scale` at the lower gains."""
+    span = DAC_SPAN * scale
     return ['vcm vcm_src 0 {vdd/2}', 'rcm vcm_src vcm 100',
-            f'vrefp vrefp_src 0 dc {{vdd/2+{DAC_SPAN / 2}}}{vrefp_ac}', 'rrefp vrefp_src vrefp 100',
-            f'vrefn vrefn_src 0 {{vdd/2-{DAC_SPAN / 2}}}', 'rrefn vrefn_src vrefn 100']
+            f'vrefp vrefp_src 0 dc {{vdd/2+{span / 2}}}{vrefp_ac}', 'rrefp vrefp_src vrefp 100',
+            f'vrefn vrefn_src 0 {{vdd/2-{span / 2}}}', 'rrefn vrefn_src vrefn 100']
 
 
 # bias, TIA and stage 2 at its highest gain, with the quantizer's input as its load
 FRONT_END = [
     'xbias vdda 0 ib_tia ib_s2 vbn vbp bb_bias',
-    'xtia vdda 0 elem vp vt ib_tia 0 bb_tia',
+    'xtia vdda 0 elem vp vt ib_tia 0 0 bb_tia',
     'xstage2 vdda 0 vt vcm v2 vdda vdda ib_s2 bb_stage2',
     'cload v2 0 0.3p',
 ]

@@ -84,3 +84,68 @@ def zero_crossing(codes, values):
         raise ValueError(f'expected one sign change, found {len(change)}')
     k = change[0]
     return codes[k] + values[k] / (values[k] - values[k + 1]) * (codes[k + 1] - codes[k])
+
+
+def crossings(time, signal, threshold, falling=False):
+    """Times at which the signal rises (or also falls) through the threshold, interpolated."""
+    above = np.asarray(signal) > threshold
+    index = np.nonzero(above[:-1] != above[1:] if falling else ~above[:-1] & above[1:])[0]
+    return time[index] + (threshold - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def decision_timing(time, clock, high, low, up, down, register, state, threshold, logic_and_setup):
+    """Clocks whose registered step differs from the comparators' decision, and the worst margin.
+
+    Each clock runs from one rising CLK edge to the next. The decision is read from the comparator
+    outputs just before the next edge, the registered step from UP and DN there too; a decision
+    towards a rail that the state already holds is no step. The margin of
+    a clock is its register edge less the latest comparator edge, rising or falling, of that clock and less the logic
+    and setup time; clocks with no comparator edge have none."""
+    edges = crossings(time, clock, threshold)
+    if len(edges) < 3:
+        raise ValueError('fewer than three clock edges')
+    register_edges = crossings(time, register, threshold)
+    decision_edges = np.concatenate([crossings(time, high, threshold, True), crossings(time, low, threshold, True)])
+    mismatches = 0
+    margins = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        read = stop - 0.1 * (stop - start)
+        hi, lo, stepped_up, stepped_down = (np.interp(read, time, signal) > threshold for signal in (high, low, up, down))
+        level = state[np.searchsorted(time, start + 0.1 * (stop - start))]
+        if (hi and not lo and level < 7, lo and not hi and level > 0) != (stepped_up, stepped_down):
+            mismatches += 1
+        inside = register_edges[(register_edges > start) & (register_edges < stop)]
+        if len(inside) != 1:
+            raise ValueError(f'the clock at {start * 1e9:.2f} ns has {len(inside)} register edges')
+        decided = decision_edges[(decision_edges > start) & (decision_edges < stop)]
+        if len(decided):
+            margins.append(inside[0] - decided.max() - logic_and_setup)
+    if not margins:
+        raise ValueError('no comparator decided in the record')
+    return mismatches, min(margins)
+
+
+def sndr_db(samples, rate, tone, band, tone_bins=3):
+    """SNDR of a record in a band, with a four-term Blackman-Harris window.
+
+    The tone's power is summed over `tone_bins` bins either side of its bin, and everything
+    else in the band is noise and distortion."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 64:
+        raise ValueError('the record holds fewer than 64 samples')
+    index = np.arange(count)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * index / count) + 0.14128 * np.cos(4 * np.pi * index / count)
+              - 0.01168 * np.cos(6 * np.pi * index / count))
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    frequencies = np.arange(len(power)) * rate / count
+    centre = int(round(tone * count / rate))
+    if not band[0] < frequencies[centre] < band[1]:
+        raise ValueError('the tone lies outside the band')
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    signal = np.zeros(len(power), dtype=bool)
+    signal[max(centre - tone_bins, 0):centre + tone_bins + 1] = True
+    noise = power[inside & ~signal].sum()
+    if noise <= 0:
+        raise ValueError('the band holds no noise')
+    return 10 * np.log10(power[signal].sum() / noise)

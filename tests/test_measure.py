@@ -93,3 +93,90 @@ def test_read_table_time_must_rise(tmp_path):
     path.write_text('0 1.0 3.0\n2e-9 1.1 4.0\n1e-9 1.2 5.0\n')
     with pytest.raises(ValueError):
         measure.read_table(path, 2)
+
+
+def clocks(decision_at, register_at, decisions, registered):
+    """Waveforms over len(decisions) clocks of 5 ns: a comparator edge `decision_at` after each rising
+    CLK edge, the register edge `register_at` after it, and UP and DN as registered."""
+    step = 5e-12
+    time = np.arange(0, 5e-9 * (len(decisions) + 1), step)
+    phase = time % 5e-9
+    cycle = np.minimum((time // 5e-9).astype(int), len(decisions) - 1)
+    clock = np.where(phase < 2.5e-9, 1.2, 0.0)
+    register = np.where((phase >= register_at) & (phase < register_at + 2.5e-9), 1.2, 0.0)
+    waves = []
+    for table in (decisions, registered):
+        for index in (0, 1):
+            level = np.array([entry[index] for entry in table], dtype=float)[cycle]
+            previous = np.array([0] + [entry[index] for entry in table][:-1], dtype=float)[cycle]
+            waves.append(1.2 * np.where(phase >= (decision_at if table is decisions else register_at), level, previous))
+    high, low, up, down = waves
+    state = np.full(len(time), 3)
+    # the first clock edge is at 0, which no crossing marks, so the record starts half a clock in
+    start = time >= 2.6e-9
+    return [wave[start] for wave in (time, clock, high, low, up, down, register, state)]
+
+
+def test_decision_timing_margin_and_matches():
+    decisions = [(1, 0), (0, 1), (1, 0), (0, 0), (0, 1)]
+    waves = clocks(0.5e-9, 1.5e-9, decisions, decisions)
+    mismatches, margin = measure.decision_timing(*waves, 0.6, 0.4e-9)
+    assert mismatches == 0
+    assert margin == pytest.approx(0.6e-9, abs=2e-11)
+
+
+def test_decision_timing_counts_late_register():
+    decisions = [(1, 0), (0, 1), (1, 0), (0, 0), (0, 1)]
+    registered = [(0, 0), (1, 0), (0, 1), (1, 0), (0, 0)]
+    waves = clocks(1.2e-9, 1.0e-9, decisions, registered)
+    mismatches, margin = measure.decision_timing(*waves, 0.6, 0.1e-9)
+    assert mismatches >= 3
+    assert margin == pytest.approx(-0.3e-9, abs=2e-11)
+
+
+def test_decision_timing_needs_register_edges():
+    decisions = [(1, 0), (0, 1), (1, 0)]
+    time, clock, high, low, up, down, register, state = clocks(0.5e-9, 1.5e-9, decisions, decisions)
+    with pytest.raises(ValueError):
+        measure.decision_timing(time, clock, high, low, up, down, np.zeros_like(time), state, 0.6, 0.4e-9)
+
+
+def test_decision_timing_no_step_at_a_rail():
+    decisions = [(0, 1), (0, 1), (1, 0), (1, 0)]
+    registered = [(0, 0), (0, 0), (1, 0), (0, 0)]
+    time, clock, high, low, up, down, register, state = clocks(0.5e-9, 1.5e-9, decisions, registered)
+    cycle = (time // 5e-9).astype(int)
+    state = np.select([cycle <= 1, cycle == 2], [0, 0], 7)
+    mismatches, _ = measure.decision_timing(time, clock, high, low, up, down, register, state, 0.6, 0.4e-9)
+    assert mismatches == 0
+    mismatches, _ = measure.decision_timing(time, clock, high, low, up, down, register, np.full(len(time), 3), 0.6, 0.4e-9)
+    assert mismatches == 2
+
+
+def test_sndr_known_noise():
+    rate, count = 200e6, 65536
+    generator = np.random.default_rng(7)
+    tone = 1601 * rate / count
+    instants = np.arange(count) / rate
+    amplitude = 1.0
+    # white noise of this sigma puts 40 dB SNR into the whole Nyquist band, and a band of
+    # 3.75 MHz holds 3.75 % of it, so the SNDR there is 40 + 14.26 dB
+    sigma = amplitude / math.sqrt(2) / 100
+    samples = amplitude * np.sin(2 * math.pi * tone * instants) + generator.normal(0, sigma, count)
+    assert measure.sndr_db(samples, rate, tone, (3.125e6, 6.875e6)) == pytest.approx(54.26, abs=0.5)
+
+
+def test_sndr_falls_with_a_larger_noise():
+    rate, count = 200e6, 4096
+    noise = np.random.default_rng(3).normal(0, 0.01, count)
+    tone = 97 * rate / count
+    instants = np.arange(count) / rate
+    quiet = np.sin(2 * math.pi * tone * instants) + noise
+    loud = np.sin(2 * math.pi * tone * instants) + 2 * noise
+    assert measure.sndr_db(quiet, rate, tone, (3.125e6, 6.875e6)) - measure.sndr_db(loud, rate, tone, (3.125e6, 6.875e6)) == pytest.approx(6.02, abs=0.05)
+
+
+def test_sndr_rejects_tone_out_of_band():
+    samples = np.sin(2 * math.pi * 0.1 * np.arange(1024))
+    with pytest.raises(ValueError):
+        measure.sndr_db(samples, 200e6, 20e6, (3.125e6, 6.875e6))
