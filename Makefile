@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem
 
 .PHONY: all netlist rtl
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -60,8 +60,11 @@ doc/core_layout.png: build/layout/bb_ccarray.gds layout/plot.py
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build
+	set -o pipefail; signoff run signoff/baker_bridge_core.toml | tee build/signoff_core.log
 	set -o pipefail; signoff run signoff/baker_bridge.toml | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo 'sign-off verdict is neither PASS nor OPEN'; exit 1; }
+	@for log in build/signoff_core.log build/signoff.log; do \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: the verdict is neither PASS nor OPEN"; exit 1; }; \
+	done
 
 sim: all
 	signoff sim signoff/baker_bridge.toml channel --corner typ

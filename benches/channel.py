@@ -19,7 +19,7 @@ FIRST, SECOND = 50e-9, 650e-9
 SETTLE = 200e-9
 
 # the controller's power comes from this much of the first burst with the controller as kit cells
-CONTROLLER_SLICE = (100e-9, 250e-9)
+CONTROLLER_SLICE = (100e-9, 200e-9)
 
 
 def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, tone=None):

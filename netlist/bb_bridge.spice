@@ -9,7 +9,6 @@ xrc CB VSS RC3 RC2 RC1 RC0 VDDA VSS bb_rcladder
 * ELEM and VP run about 150 um each across the C_FB units, so both get the same load and the bridge stays balanced
 cw_elem ELEM VSS 25f
 cw_vp VP VSS 25f
-cw_cb CB VSS 20f
 cw_vrefp VREFP VSS 15f
 cw_vrefn VREFN VSS 15f
 

@@ -133,18 +133,26 @@ def parse_points(output):
 
 
 def balance(folder, header, netlist, cs_pf):
-    """Fractional balance code and the capacitance of one code step at this corner."""
-    coarse = parse_points(run_deck(folder, 'balance_coarse', balance_deck(header, netlist, cs_pf, [(0, 0), (63, 0)])))
-    if len(coarse) != 2:
-        raise SystemExit('the coarse balance search printed no result')
+    """Fractional balance code and the capacitance of one code step at this corner.
+
+    The pads of the feedback DAC change the bridge's gain at codes 16, 32 and 48, so the
+    crossing is bracketed on a coarse grid before every code of the bracket is simulated."""
+    grid = list(range(0, 64, 8)) + [63]
+    coarse = parse_points(run_deck(folder, 'balance_coarse', balance_deck(header, netlist, cs_pf, [(code, 0) for code in grid])))
+    if len(coarse) != len(grid):
+        raise SystemExit('the coarse balance search printed too few results')
     step = (coarse[(63, 0)] - coarse[(0, 0)]) / 63
 
     def along(q):
         return (q * step.conjugate()).real / abs(step) ** 2
 
-    estimate = -along(coarse[(0, 0)])
-    middle = int(min(max(round(estimate), 2), 61))
-    codes = list(range(middle - 2, middle + 3))
+    signs = [along(coarse[(code, 0)]) > 0 for code in grid]
+    changes = [index for index in range(len(grid) - 1) if signs[index] != signs[index + 1]]
+    if len(changes) != 1:
+        raise SystemExit(f'the bridge balance is not bracketed once between codes 0 and 63 ({len(changes)} sign changes)')
+    low, high = grid[changes[0]], grid[changes[0] + 1]
+    codes = list(range(low, high + 1))
+    middle = (low + high) // 2
     points = [(code, 0) for code in codes] + [(middle, 50e-15)]
     fine = parse_points(run_deck(folder, 'balance_fine', balance_deck(header, netlist, cs_pf, points)))
     if len(fine) != len(points):
