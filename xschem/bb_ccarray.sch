@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l48 lab=CC5}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l49 lab=CB}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l50 lab=VSS}
 T {under 20 ohm at code 63} 1240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CDUMMY[27:0] model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CDUMMY[35:0] model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l52 lab=VSS}
 T {ring of dummy units for matching} 1640 -10 0 0 0.2 0.2 {}
