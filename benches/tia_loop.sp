@@ -44,7 +44,7 @@ xbridge vdda 0 vcm vrefp vrefn low low low low high high high elem vp
 + cc5 cc4 cc3 cc2 cc1 cc0 high high high high low bb_bridge
 vin src 0 0
 xelement src elem 0 bvd_element cs={cs_elem}
-xtia vdda 0 elem vp vt ib_tia low bb_tia
+xtia vdda 0 elem vp vt ib_tia low low bb_tia
 
 * stage 2 at its highest gain as the load, with the quantizer's input as its own load
 xstage2 vdda 0 vt vcm v2 high high ib_s2 bb_stage2

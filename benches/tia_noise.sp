@@ -25,7 +25,7 @@ xbridge vdda 0 vcm vrefp vrefn low low low low high high high elem vp
 + high high high high high high high high high high low bb_bridge
 vin src 0 0
 xelement src elem 0 bvd_element cs={cs_elem} noisy=0
-xtia vdda 0 elem vp vt ib_tia low bb_tia
+xtia vdda 0 elem vp vt ib_tia low low bb_tia
 
 * stage 2 at its highest gain as the load, with the quantizer's input as its own load
 xstage2 vdda 0 vt vcm v2 high high ib_s2 bb_stage2

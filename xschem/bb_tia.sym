@@ -33,5 +33,8 @@ T {IB} -95 44 0 0 0.2 0.2 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=CAL dir=in sim_pinnumber=7}
 L 4 -120 90 -100 90 {}
 T {CAL} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=CRST dir=in sim_pinnumber=8}
+L 4 -120 130 -100 130 {}
+T {CRST} -95 124 0 0 0.2 0.2 {}
 T {@symname} -60 165 0 0 0.25 0.25 {}
 T {@name} -95 -40 0 0 0.25 0.25 {}
