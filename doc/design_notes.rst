@@ -69,14 +69,20 @@ Comparator decision slowed by the output latch
 Feedback DAC and bridge
 -----------------------
 
-Reference inverter too weak at the highest gain
-   At the highest gain VREFP and VREFN sit only 64 mV from VCM, so the reference inverter's PMOS sees a gate drive of about VDD/2. A 6 um PMOS had 12 kohm at slow_cold and settled 0.4 pF to 96 % only 2.8 ns after the step at typical. The reference inverter is now 32 um PMOS and 12 um NMOS, near 350 ohm at typical, and settles to 1 % within 1.1 ns.
-
-VP half a level off centre after reset
-   While reset clamps VP to VCM the state is y = 3, so after reset VP sat at VCM for y = 3 instead of y = 3.5, and the channel runs showed the state pinned at 0 for ten clocks in each negative half of a full-scale burst. A half unit of 100 fF on each arm is held at VREFP during reset and falls to VREFN at its release, which centres VP.
+Pads that held k_d slowed the TIA
+   The DAC step at VP follows C_FB/(C_FB + C_C + C_P), so k_d spans about 2:1 over C_S of 0.5 to 2.7 pF. Pads of 1.6 and 0.8 pF on both arms, switched in while C_C bits 5 and 4 are off, with 350 fF units, held k_d at 7.4 to 8.5 mV over all three elements at typ. They also put 5 to 6 pF on ELEM at every code, which halved the TIA's feedback factor and its follow of VP. At slow_cold with C_S of 2.7 pF the state then swung from rail to rail through the quarter-scale burst (tracking error 1.46 dB), while the 200 fF arms without pads gave 0.30 dB there and 0.01 dB at 0.5 pF. The plan's loop estimate with the loaded ELEM node fell from 51 to 11 dB at 300 MHz of TIA bandwidth. The arms are back at 200 fF without pads, and k_d is not held over the trim range.
 
 Controller
 ----------
+
+Decisions registered before they arrived
+   The register clock came two delay cells after CLK, about 0.76 ns at typical, and a fifth of the decisions reached the flops late, so the loop delay depended on the data. The register clock now follows four kit delay cells, about 1.5 ns at typical and 2.2 to 2.6 ns at slow_cold, and UP and DN are registered with the state, so they are the step that the DAC received.
+
+Shared step enable on the critical path
+   Synthesis gave the comparator outputs one up or down enable with a fanout of eight, 0.63 ns from HI to the flops at typical. Each thermometer bit is now written as its own and-or term of HI, LO and its neighbours, which gives 0.30 ns. Neither figure includes the flop's setup.
+
+XSPICE instances shrank every time step
+   The controller as a d_cosim of its synthesised netlist halved the cost of a Newton iteration but took 2.4 times the time points under gear. One adc_bridge on a static node did the same to the all-transistor channel (2949 to 7269 points on a 120 ns slice), and trtol changed nothing, so the extra points do not come from the bridged edges. Trapezoidal steps took 5277 points, so the event-model runs use trapezoidal integration, at about half the time of the all-transistor slice under gear.
 
 Transistor-level logic dominates the whole-channel run time
    The synthesised controller was about 630 transistors, each costing near 10 us of model evaluation per Newton iteration, more than twice the cost of the whole analog channel. A 40 ns slice of the controller alone took 43 s with a 20 ps step limit. The bitstreams UP and DN are now taken from the comparator latches, which hold their decision for the whole clock, so two flip-flops went. The channel bursts run with gear integration at reltol 1e-3, which took 1163 time points on a 60 ns slice against 3037 at reltol 1e-4.
