@@ -72,6 +72,12 @@ Feedback DAC and bridge
 Pads that held k_d slowed the TIA
    The DAC step at VP follows C_FB/(C_FB + C_C + C_P), so k_d spans about 2:1 over C_S of 0.5 to 2.7 pF. Pads of 1.6 and 0.8 pF on both arms, switched in while C_C bits 5 and 4 are off, with 350 fF units, held k_d at 7.4 to 8.5 mV over all three elements at typ. They also put 5 to 6 pF on ELEM at every code, which halved the TIA's feedback factor and its follow of VP. At slow_cold with C_S of 2.7 pF the state then swung from rail to rail through the quarter-scale burst (tracking error 1.46 dB), while the 200 fF arms without pads gave 0.30 dB there and 0.01 dB at 0.5 pF. The plan's loop estimate with the loaded ELEM node fell from 51 to 11 dB at 300 MHz of TIA bandwidth. The arms are back at 200 fF without pads, and k_d is not held over the trim range.
 
+Reference inverter too weak at the highest gain
+   At the highest gain VREFP and VREFN sit only 64 mV from VCM, so the reference inverter's PMOS sees a gate drive of about VDD/2. A 6 um PMOS had 12 kohm at slow_cold and settled 0.4 pF to 96 % only 2.8 ns after the step at typical. The reference inverter is now 32 um PMOS and 12 um NMOS, near 350 ohm at typical, and settles to 1 % within 1.1 ns.
+
+VP half a level off centre after reset
+   While reset clamps VP to VCM the state is y = 3, so after reset VP sat at VCM for y = 3 instead of y = 3.5, and the channel runs showed the state pinned at 0 for ten clocks in each negative half of a full-scale burst. A half unit of 100 fF on each arm is held at VREFP during reset and falls to VREFN at its release, which centres VP.
+
 Controller
 ----------
 
