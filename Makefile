@@ -15,7 +15,11 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 .PHONY: all netlist rtl
 all: netlist rtl layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/bb_tia_schematic.spice
+
+# the TIA's schematic under its own name, for the bench that reads its devices' operating points
+build/xschem/bb_tia_schematic.spice: build/xschem/bb_tia.spice
+	sed -e 's/^\.subckt bb_tia /.subckt bb_tia_schematic /I' $< > $@
 
 # xschem runs started together can exit with no netlist unless HOME has a .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -40,7 +44,7 @@ build/rtl/bb_ctrl_cosim.spice: build/rtl/bb_ctrl.spice scripts/cosim_ctrl.py
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := bb_ccarray
+DRAWN := bb_ccarray bb_tia
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout
@@ -53,8 +57,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/pcell.py
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
-doc/core_layout.png: build/layout/bb_ccarray.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+doc/core_layout.png: $(LAYOUTS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUTS) $@ --size 1200
 
 .PHONY: test sim sndr-record
 test: all

@@ -19,10 +19,13 @@ cfb_n drive elem {cfb}
 cs elem 0 {cc}
 
 xbias vdda 0 ib_tia ib_s2 vbn vbp bb_bias
-xtia vdda 0 elem vp vt ib_tia low low bb_tia
+* The schematic's copy keeps the device names that the margins are read from, which the
+* extracted cell does not.
+.include $ROOT/build/xschem/bb_tia_schematic.spice
+xtia vdda 0 elem vp vt ib_tia low low bb_tia_schematic
 
 * stage 2 at its highest gain as the load
-xstage2 vdda 0 vt vcm v2 vdda vdda ib_s2 bb_stage2
+xstage2 vdda 0 vt vcm v2 vdda vdda ib_s2 0 bb_stage2
 cquantizer v2 0 0.15p
 cw_vt vt 0 15f
 
