@@ -165,34 +165,6 @@ C {sg13g2_pr/cap_cmim.sym} 200 960 0 0 {name=CF model=cap_cmim w=9.3u l=9.3u m=1
 C {devices/lab_pin.sym} 200 930 0 0 {name=l25_c0 lab=OUT}
 C {devices/lab_pin.sym} 200 990 0 0 {name=l25_c1 lab=INN}
 T {c_f of 0.13 pf} 140 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 960 0 0 {name=CCAL model=cap_cmim w=17.5u l=17.5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l26_c0 lab=OUT}
-C {devices/lab_pin.sym} 400 990 0 0 {name=l26_c1 lab=CY}
-T {adds 0.46 pf in calibration} 340 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MCAN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 930 0 1 {name=l27_D lab=CY}
-C {devices/lab_pin.sym} 580 960 0 0 {name=l27_G lab=CAL}
-C {devices/lab_pin.sym} 620 990 0 1 {name=l27_S lab=INN}
-C {devices/lab_pin.sym} 620 960 0 1 {name=l27_B lab=VSS}
-T {keeps ccal time constant near 2 ns} 540 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MCAP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 990 0 1 {name=l28_D lab=CY}
-C {devices/lab_pin.sym} 780 960 0 0 {name=l28_G lab=CALB}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l28_S lab=INN}
-C {devices/lab_pin.sym} 820 960 0 1 {name=l28_B lab=VDDA}
-T {keeps ccal time constant near 2 ns} 740 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 960 0 0 {name=MCBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 930 0 1 {name=l29_D lab=CY}
-C {devices/lab_pin.sym} 980 960 0 0 {name=l29_G lab=CALB}
-C {devices/lab_pin.sym} 1020 990 0 1 {name=l29_S lab=OUT}
-C {devices/lab_pin.sym} 1020 960 0 1 {name=l29_B lab=VSS}
-T {holds ccal at out in normal mode} 940 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MCBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l30_D lab=CY}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l30_G lab=CAL}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l30_S lab=OUT}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l30_B lab=VDDA}
-T {holds ccal at out in normal mode} -60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MRIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1170 0 1 {name=l_MRIN_D lab=CRSTB}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l_MRIN_G lab=CRST}
@@ -221,10 +193,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=CFC model=cap_cmim w=9.3u l=9.3u m=1
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l_CFC_c0 lab=VSS}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l_CFC_c1 lab=CZ}
 T {copy of cf on vp} -60 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1440 0 0 {name=CCALC model=cap_cmim w=17.5u l=17.5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1410 0 0 {name=l_CCALC_c0 lab=VSS}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l_CCALC_c1 lab=CX}
-T {copy of ccal on vp} 140 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=MFCN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1410 0 1 {name=l_MFCN_D lab=CZ}
 C {devices/lab_pin.sym} 380 1440 0 0 {name=l_MFCN_G lab=CAL}
@@ -237,22 +205,11 @@ C {devices/lab_pin.sym} 580 1440 0 0 {name=l_MFCP_G lab=CALB}
 C {devices/lab_pin.sym} 620 1410 0 1 {name=l_MFCP_S lab=INP}
 C {devices/lab_pin.sym} 620 1440 0 1 {name=l_MFCP_B lab=VDDA}
 T {cf has no switch, so its copy needs a fast one} 540 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1440 0 0 {name=MCCN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1410 0 1 {name=l_MCCN_D lab=CX}
-C {devices/lab_pin.sym} 780 1440 0 0 {name=l_MCCN_G lab=CAL}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l_MCCN_S lab=INP}
-C {devices/lab_pin.sym} 820 1440 0 1 {name=l_MCCN_B lab=VSS}
-T {as mcan, so both arms settle alike} 740 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1440 0 0 {name=MCCP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1470 0 1 {name=l_MCCP_D lab=CX}
-C {devices/lab_pin.sym} 980 1440 0 0 {name=l_MCCP_G lab=CALB}
-C {devices/lab_pin.sym} 1020 1410 0 1 {name=l_MCCP_S lab=INP}
-C {devices/lab_pin.sym} 1020 1440 0 1 {name=l_MCCP_B lab=VDDA}
-T {as mcap, so both arms settle alike} 940 1490 0 0 0.2 0.2 {}
-T {The copies of cf and ccal connect vp to vss while cal is high. Out stays still when the bridge is balanced,
-so the calibration c_f loads elem like a capacitor to ground, and its copy puts the same load on vp.
-Each copy has the switch of the plate it copies, so both arms settle alike before the read.
-The copy plates float while cal is low, so that the off switches hold no voltage and leak nothing into vp.} -60 1780 0 0 0.25 0.25 {}
+T {The copy of cf connects vp to vss while cal is high. Out stays still when the bridge is balanced,
+so cf loads elem like a capacitor to ground, and its copy puts the same load on vp.
+Calibration keeps the 0.13 pf of cf. Out first follows elem through cf and the amplifier pulls it back,
+and that lag reads as a capacitance of about cf times c_elem over gm t, so a larger cf only adds to it.
+The copy plate floats while cal is low, so that the off switch holds no voltage and leaks nothing into vp.} -60 1780 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CNP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l_CNP_c0 lab=GNP}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l_CNP_c1 lab=INP}
