@@ -3,7 +3,7 @@
 .param dvq=0.80
 .param step=1.15*72m
 .param period=5n edge=50p
-.param seglen=85n first=7.5n
+.param seglen=90n first=7.5n
 .param first_step=32m ratio=0.6
 
 .include netlist/bb_quantizer.spice
@@ -30,15 +30,17 @@ rclk clk_src clk 200
 vrst rst_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 rrst rst_src rst 500
 
-* Six searches of 17 cycles, each starting on a rising edge: upper and lower
+* Six searches of 18 cycles, each starting on a rising edge: upper and lower
 * threshold of codes 0, 3 and 7. The code changes 1.3 ns after a rising edge,
-* as the controller's does.
+* as the controller's does. Calibration read mode stays off.
 vy2 y2_src 0 pwl(0 0 {first+4*seglen-3.7n} 0 {first+4*seglen-3.65n} {vdd})
 vy1 y1_src 0 pwl(0 0 {first+2*seglen-3.7n} 0 {first+2*seglen-3.65n} {vdd})
 vy0 y0_src 0 pwl(0 0 {first+2*seglen-3.7n} 0 {first+2*seglen-3.65n} {vdd})
 ry2 y2_src y2 500
 ry1 y1_src y1 500
 ry0 y0_src y0 500
+vcal cal 0 0
+vhold hold 0 0
 
 * time since the start of the search
 vage age 0 pwl(0 0 {first} 0
@@ -74,29 +76,44 @@ bsearch 0 acc i={1.25m*first_step}*exp({ln(ratio)/period}*(v(age)-7.8n))*v(move)
 + *(v(age) > 7.5n && v(age) < 74.5n ? 1 : 0)
 + *(v(upper) > 0.5 ? (v(hi) > {vdd/2} ? -1 : 1) : (v(lo) > {vdd/2} ? 1 : -1))
 
-* then 5 mV on the far side for one decision and on the near side for the next
-bover over 0 v=(v(age) > 73.7n ? (v(age) < 76n ? -5m : 5m) : 0)*(v(upper) > 0.5 ? 1 : -1)
+* then 5 mV on the far side, the near side and the far side again
+bover over 0 v=(v(age) < 73n ? 0 : v(age) < 78n ? -5m : v(age) < 83n ? 5m : -5m)*(v(upper) > 0.5 ? 1 : -1)
 
 * stage 2 output through its output resistance and load
 bstage2 stage2 0 v=v(vcm_src)+v(guess)+v(acc)+v(over)
 rstage2 stage2 in 1k
 cstage2 in 0 300f
 
-xq vdda vddd 0 in vcm vqp vqn clk rst y2 y1 y0 hi lo bb_quantizer
+xq vdda vddd 0 in vcm vqp vqn clk rst cal hold y2 y1 y0 hi lo bb_quantizer
 
-* crossings turned into pulses whose area gives the crossing time
-bclk_above clk_above 0 v=max(0, min(1, (v(clk)-{vdd/2})*20+0.5))
-bhi_above hi_above 0 v=max(0, min(1, (v(hi)-{vdd/2})*20+0.5))
-blo_above lo_above 0 v=max(0, min(1, (v(lo)-{vdd/2})*20+0.5))
+* A third comparator on its own supply, with both inputs driven, gives the
+* decision time against a known overdrive. Groups of ten cycles at VCM - 0.32,
+* VCM and VCM + 0.32 V each take 5, 1, 0.3 and 0.1 mV both ways after a
+* decision the other way. The levels move 0.5 ns after each falling edge.
+vdda_probe vdda_probe 0 {vdd}
+bcycle cycle 0 v=floor((time-0.5n)/{period})
+bgroup group 0 v=floor((v(cycle)-1)/10)
+bplace place 0 v=v(cycle)-1-10*v(group)
+bprobe_ref probe_ref_src 0 v=v(vcm_src)+(v(group) < 0.5 ? -0.32 : v(group) < 1.5 ? 0 : v(group) < 2.5 ? 0.32 : 0)
+bprobe_in probe_in_src 0 v=v(probe_ref_src)+(v(place) < 0.5 ? -5m : v(place) < 1.5 ? 5m : v(place) < 2.5 ? -5m
++ : v(place) < 3.5 ? 1m : v(place) < 4.5 ? -1m : v(place) < 5.5 ? 0.3m : v(place) < 6.5 ? -0.3m
++ : v(place) < 7.5 ? 0.1m : v(place) < 8.5 ? -0.1m : 5m)
+rprobe_ref probe_ref_src probe_ref 1k
+cprobe_ref probe_ref 0 300f
+rprobe_in probe_in_src probe_in 1k
+cprobe_in probe_in 0 300f
+xprobe vdda_probe 0 clk probe_in probe_ref probe_up probe_down bb_strongarm
+cprobe_up probe_up 0 5f
+cprobe_down probe_down 0 5f
 
 .control
 set num_threads=1
-save v(guess) v(acc) v(in) v(stage2) v(vcm) v(xq.threshold_high) v(xq.threshold_low) v(clk_above) v(hi_above) v(lo_above) i(vdda) i(vddd) i(vqp_src) i(vqn_src)
-tran 50p 517.5n
+save v(guess) v(acc) v(in) v(stage2) v(vcm) v(vdda) v(clk) v(hi) v(lo) v(xq.high_spare) v(xq.low_spare) v(probe_up) v(probe_down) v(xq.threshold_high) v(xq.threshold_low) i(vdda) i(vddd) i(vqp_src) i(vqn_src)
+tran 50p 547.5n
 
 * thresholds as the search left them
 let start = 7.5n
-let seglen = 85n
+let seglen = 90n
 let found = start + 74.4n
 meas tran g0 find v(guess) at=$&found
 meas tran a0 find v(acc) at=$&found
@@ -130,6 +147,15 @@ echo "th_lo_y3_mv = $&th_lo_y3_mv"
 echo "th_hi_y7_mv = $&th_hi_y7_mv"
 echo "th_lo_y7_mv = $&th_lo_y7_mv"
 echo "step_mv = $&step_mv"
+let target_step = 1.15*72
+let error_hi_y0 = abs(th_hi_y0_mv - (-3.5*target_step + 36))
+let error_lo_y0 = abs(th_lo_y0_mv - (-3.5*target_step - 36))
+let error_hi_y3 = abs(th_hi_y3_mv - (-0.5*target_step + 36))
+let error_lo_y3 = abs(th_lo_y3_mv - (-0.5*target_step - 36))
+let error_hi_y7 = abs(th_hi_y7_mv - (3.5*target_step + 36))
+let error_lo_y7 = abs(th_lo_y7_mv - (3.5*target_step - 36))
+let threshold_error_mv = max(max(max(error_hi_y0, error_lo_y0), max(error_hi_y3, error_lo_y3)), max(error_hi_y7, error_lo_y7))
+echo "threshold_error_mv = $&threshold_error_mv"
 
 * plate voltages 20 ps before the last search edge, comparators in precharge
 let plate_high = v(xq.threshold_high) - v(vcm)
@@ -162,33 +188,82 @@ echo "offset_hi_y7_mv = $&offset_hi_y7_mv"
 echo "offset_lo_y7_mv = $&offset_lo_y7_mv"
 echo "window_mv = $&window_mv"
 
-* decision with 5 mV after a decision the other way, on the last edge of each search
+* decision time from the clock to the rising output
+let half = 0.5*v(vdda)[0]
+
+* 5 mV both ways on the threshold plates
+let tdec_plate_5mv_ps = 0
 let edge = start + 80n
-let tdec_ps = 0
 let upper = 1
 let k = 0
 while k < 6
-  let from = edge - 0.5n
-  let to = edge + 0.5n
-  meas tran clk_area integ v(clk_above) from=$&from to=$&to
-  let to = edge + 2.5n
-  meas tran hi_area integ v(hi_above) from=$&edge to=$&to
-  meas tran lo_area integ v(lo_above) from=$&edge to=$&to
-  let tclk = edge + 0.5n - clk_area
-  let tout = to - lo_area
-  if upper = 1
-    let tout = to - hi_area
+  let n = 0
+  while n < 2
+    let from = edge - 0.5n
+    meas tran tclk when v(clk)=$&half rise=1 td=$&from
+    if upper = 1
+      if n = 0
+        meas tran tout when v(hi)=$&half rise=1 td=$&from
+      else
+        meas tran tout when v(xq.high_spare)=$&half rise=1 td=$&from
+      end
+    else
+      if n = 0
+        meas tran tout when v(lo)=$&half rise=1 td=$&from
+      else
+        meas tran tout when v(xq.low_spare)=$&half rise=1 td=$&from
+      end
+    end
+    let tdec_plate_5mv_ps = max(tdec_plate_5mv_ps, 1e12*(tout - tclk))
+    let edge = edge + 5n
+    let n = n + 1
   end
+  let edge = edge + seglen - 10n
   let upper = 1 - upper
-  let tdec = 1e12*(tout - tclk)
-  echo "tdec_search$&k = $&tdec"
-  if tdec > tdec_ps
-    let tdec_ps = tdec
-  end
-  let edge = edge + seglen
   let k = k + 1
 end
-echo "tdec_ps = $&tdec_ps"
+echo "tdec_plate_5mv_ps = $&tdec_plate_5mv_ps"
+
+* Driven comparator over overdrive and common mode. A decision that has not
+* come within the clock period reads as one period.
+let tdec_5mv_ps = 0
+let tdec_1mv_ps = 0
+let tdec_300uv_ps = 0
+let tdec_100uv_ps = 0
+let g = 0
+while g < 3
+  let m = 1
+  while m < 9
+    let edge = 2.5n + 5n*(1 + 10*g + m)
+    let from = edge - 0.5n
+    meas tran tclk when v(clk)=$&half rise=1 td=$&from
+    if m - 2*floor(m/2) = 1
+      meas tran tout when v(probe_up)=$&half rise=1 td=$&from
+    else
+      meas tran tout when v(probe_down)=$&half rise=1 td=$&from
+    end
+    let tdec = min(1e12*(tout - tclk), 5000)
+    if m < 3
+      let tdec_5mv_ps = max(tdec_5mv_ps, tdec)
+    else
+      if m < 5
+        let tdec_1mv_ps = max(tdec_1mv_ps, tdec)
+      else
+        if m < 7
+          let tdec_300uv_ps = max(tdec_300uv_ps, tdec)
+        else
+          let tdec_100uv_ps = max(tdec_100uv_ps, tdec)
+        end
+      end
+    end
+    let m = m + 1
+  end
+  let g = g + 1
+end
+echo "tdec_5mv_ps = $&tdec_5mv_ps"
+echo "tdec_1mv_ps = $&tdec_1mv_ps"
+echo "tdec_300uv_ps = $&tdec_300uv_ps"
+echo "tdec_100uv_ps = $&tdec_100uv_ps"
 
 * stage 2 output disturbed by both comparators, code 3
 let from = start + 2*seglen + 65n

@@ -2,6 +2,11 @@ stage 2 phase margin, loop opened at the amplifier
 
 .include $ROOT/netlist/bb_quantizer.spice
 
+* The operating point with the bias core converges from a hint near its running
+* state, with a 1 Tohm shunt on every node.
+.nodeset v(vbn)=0.45 v(vbp)={vdd-0.5} v(ib)=0.55 v(ib_tia)=0.5 v(vt)={vdd/2} v(v2)={vdd/2} v(xstage2.x)={vdd/2}
+.option rshunt=1e12
+
 * supplies and references, the quantizer on its own supplies
 vdda vdda 0 {vdd}
 vdda_q vdda_q 0 {vdd}
@@ -15,7 +20,15 @@ cqp vqp 0 10p
 vqn_src vqn_src 0 {vdd/2-0.4}
 rqn vqn_src vqn 100
 cqn vqn 0 10p
-ib vdda ib 10u
+
+* bias from bb_bias, its TIA output into the TIA's input mirror as drawn, whose outputs
+* draw from their own supply
+vdda_load vdda_load 0 {vdd}
+xbias vdda 0 ib_tia ib vbn vbp bb_bias
+xtia_diode ib_tia ib_tia 0 0 sg13_lv_nmos w=8u l=1u ng=2 m=1
+xtia_fold vdda_load ib_tia 0 0 sg13_lv_nmos w=80u l=1u ng=20 m=1
+xtia_bias1 vdda_load ib_tia 0 0 sg13_lv_nmos w=8u l=1u ng=2 m=1
+xtia_bias2 vdda_load ib_tia 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * gain pins
 vg1 g1_src 0 {vdd*floor(gain_code/2)}
@@ -39,14 +52,17 @@ ry0 y0_src y0 500
 vin vt_src 0 dc {vdd/2}
 rin vt_src vt 1k
 
-xstage2 vdda 0 vt vcm v2 g1 g0 ib bb_stage2
-xquant vdda_q vddd_q 0 v2 vcm vqp vqn clk rst y2 y1 y0 hi lo bb_quantizer
+xstage2 vdda 0 vt vcm v2 g1 g0 ib 0 bb_stage2
+xquant vdda_q vddd_q 0 v2 vcm vqp vqn clk rst 0 0 y2 y1 y0 hi lo bb_quantizer
 
 * estimated wire loads
 cw_vt vt 0 15f
 cw_v2 v2 0 15f
 cw_sum xstage2.X 0 5f
 cw_ib ib 0 10f
+cw_ib_tia ib_tia 0 10f
+cw_vbn vbn 0 5f
+cw_vbp vbp 0 5f
 
 * shunt probes, one for each run
 iprobe_out 0 v2 dc 0 ac 0

@@ -34,7 +34,7 @@ xtia vdda 0 elem vp vt ib_tia high low bb_tia
 rhold vt elem 10meg
 
 * stage 2 at its highest gain as the load, with the quantizer's input as its own load
-xstage2 vdda 0 vt vcm v2 high high ib_s2 bb_stage2
+xstage2 vdda 0 vt vcm v2 high high ib_s2 0 bb_stage2
 cquantizer v2 0 0.15p
 
 * estimated wire loads

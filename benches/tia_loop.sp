@@ -47,7 +47,7 @@ xelement src elem 0 bvd_element cs={cs_elem}
 xtia vdda 0 elem vp vt ib_tia low low bb_tia
 
 * stage 2 at its highest gain as the load, with the quantizer's input as its own load
-xstage2 vdda 0 vt vcm v2 high high ib_s2 bb_stage2
+xstage2 vdda 0 vt vcm v2 high high ib_s2 0 bb_stage2
 cquantizer v2 0 0.15p
 
 * estimated wire loads

@@ -1,11 +1,13 @@
 * bb_quantizer
 
-.subckt bb_quantizer VDDA VDDD VSS IN VCM VQP VQN CLK RST Y2 Y1 Y0 HI LO
+.subckt bb_quantizer VDDA VDDD VSS IN VCM VQP VQN CLK RST CAL HOLD Y2 Y1 Y0 HI LO
 
 * Both top plates are refreshed to VCM after every falling clock edge, with the
 * comparators in precharge, so that the refresh and the decision see the same
-* comparator charge. RST holds the plates at VCM.
-xdac VDDD VSS VQP VQN VCM CLK RST Y2 Y1 Y0 threshold_high threshold_low bb_capdac
+* comparator charge. RST holds the plates at VCM. While CAL is high the plates
+* are refreshed from IN instead, with the bits neutral, and HOLD keeps the
+* last sample.
+xdac VDDD VSS VQP VQN VCM IN CLK RST CAL HOLD Y2 Y1 Y0 threshold_high threshold_low bb_capdac
 
 * HI when IN is above the upper threshold, LO when IN is below the lower one
 xhigh VDDA VSS CLK IN threshold_high HI high_spare bb_strongarm
@@ -22,6 +24,8 @@ cclk CLK VSS 10f
 * route to both refresh switches
 cvcm VCM VSS 4f
 * controller routes
+ccal CAL VSS 3f
+chold HOLD VSS 3f
 cy2 Y2 VSS 3f
 cy1 Y1 VSS 3f
 cy0 Y0 VSS 3f

@@ -93,7 +93,7 @@ def references(vrefp_ac='', scale=1):
 FRONT_END = [
     'xbias vdda 0 ib_tia ib_s2 vbn vbp bb_bias',
     'xtia vdda 0 elem vp vt ib_tia 0 0 bb_tia',
-    'xstage2 vdda 0 vt vcm v2 vdda vdda ib_s2 bb_stage2',
+    'xstage2 vdda 0 vt vcm v2 vdda vdda ib_s2 0 bb_stage2',
     'cload v2 0 0.3p',
 ]
 
@@ -135,8 +135,8 @@ def parse_points(output):
 def balance(folder, header, netlist, cs_pf):
     """Fractional balance code and the capacitance of one code step at this corner.
 
-    The pads of the feedback DAC change the bridge's gain at codes 16, 32 and 48, so the
-    crossing is bracketed on a coarse grid before every code of the bracket is simulated."""
+    The crossing is bracketed on a grid of eight codes before every code of the bracket is
+    simulated, so that no straight line has to hold over the whole range."""
     grid = list(range(0, 64, 8)) + [63]
     coarse = parse_points(run_deck(folder, 'balance_coarse', balance_deck(header, netlist, cs_pf, [(code, 0) for code in grid])))
     if len(coarse) != len(grid):

@@ -1,5 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -8,33 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 200 100 200 {}
-L 4 -100 -20 -100 200 {}
-L 4 100 -20 100 200 {}
-B 5 117.5 7.5 122.5 12.5 {name=VDDA dir=inout sim_pinnumber=1}
-L 4 120 10 100 10 {}
-T {VDDA} 95 4 0 1 0.2 0.2 {}
-B 5 117.5 47.5 122.5 52.5 {name=VSS dir=inout sim_pinnumber=2}
-L 4 120 50 100 50 {}
-T {VSS} 95 44 0 1 0.2 0.2 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=IN dir=in sim_pinnumber=3}
-L 4 -120 10 -100 10 {}
-T {IN} -95 4 0 0 0.2 0.2 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=VCM dir=in sim_pinnumber=4}
-L 4 -120 50 -100 50 {}
-T {VCM} -95 44 0 0 0.2 0.2 {}
-B 5 117.5 87.5 122.5 92.5 {name=OUT dir=out sim_pinnumber=5}
-L 4 120 90 100 90 {}
-T {OUT} 95 84 0 1 0.2 0.2 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=G1 dir=in sim_pinnumber=6}
-L 4 -120 90 -100 90 {}
-T {G1} -95 84 0 0 0.2 0.2 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=G0 dir=in sim_pinnumber=7}
-L 4 -120 130 -100 130 {}
-T {G0} -95 124 0 0 0.2 0.2 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=IB dir=in sim_pinnumber=8}
-L 4 -120 170 -100 170 {}
-T {IB} -95 164 0 0 0.2 0.2 {}
-T {@symname} -60 205 0 0 0.25 0.25 {}
-T {@name} -95 -40 0 0 0.25 0.25 {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -20 -80 180 {}
+L 4 80 -20 80 180 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
+L 4 -100 0 -80 0 {}
+T {VDDA} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 4 -100 20 -80 20 {}
+T {VSS} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=IN dir=in}
+L 4 -100 40 -80 40 {}
+T {IN} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VCM dir=in}
+L 4 -100 60 -80 60 {}
+T {VCM} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=OUT dir=out}
+L 4 -100 80 -80 80 {}
+T {OUT} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=G1 dir=in}
+L 4 -100 100 -80 100 {}
+T {G1} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=G0 dir=in}
+L 4 -100 120 -80 120 {}
+T {G0} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=IB dir=in}
+L 4 -100 140 -80 140 {}
+T {IB} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=RST dir=in}
+L 4 -100 160 -80 160 {}
+T {RST} -75 154 0 0 0.15 0.15 {}
+T {@symname} -60 -40 0 0 0.2 0.2 {}
+T {@name} -60 185 0 0 0.2 0.2 {}
