@@ -79,4 +79,5 @@ sim: all
 # model's in-band noise is compared with.
 CYCLES ?= 1024
 sndr-record: all
-	CHANNEL_RECORD=$(CYCLES) signoff sim signoff/baker_bridge.toml channel --corner typ --at level_db=0,-6
+	CHANNEL_RECORD=$(CYCLES) signoff sim signoff/baker_bridge.toml channel --corner typ --at cs_pf=1.6 --at gain_code=3 \
+		--at level_db=0,-6 --out build/signoff/sndr_record

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole channel on transistors: balance the bridge at this corner, then digitise two 5 MHz bursts."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -63,7 +64,7 @@ def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, tone=N
         'save v(clk) v(code2) v(code1) v(code0) i(vdda) i(vddd) i(vcm) i(vrefp) i(vrefn) i(vqp) i(vqn)',
         'save v(vdda) v(vddd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(vqp_src) v(vqn_src)',
         'run',
-        'rusage totiter traniter tranpoints',
+        'rusage trantime totiter traniter tranpoints',
         'wrdata state.txt v(clk) v(code2) v(code1) v(code0)',
         'wrdata power.txt v(vdda) i(vdda) v(vddd) i(vddd) v(vcm_src) i(vcm) v(vrefp_src) i(vrefp) v(vrefn_src) i(vrefn) v(vqp_src) i(vqp) v(vqn_src) i(vqn)',
         '.endc',
@@ -112,7 +113,10 @@ def main():
                float(os.environ.get('SIGNOFF_LEVEL_DB', '0')))
         return
 
-    run_deck(folder, 'bursts', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events'))
+    log = run_deck(folder, 'bursts', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events'))
+    seconds = re.search(r'^Transient analysis time = ([\d.]+)', log, re.M)
+    if seconds:
+        print(f'core_minutes_per_us = {float(seconds.group(1)) / 60 / (stop * 1e6):.2f}')
     time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
     instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
     state = measure.state_from_bits(sampled, vdd / 2)

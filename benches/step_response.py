@@ -17,7 +17,7 @@ def deck(header, netlist, code):
     front_end = [line for line in FRONT_END if not line.startswith('cload')]
     lines = [
         'dac step response',
-        includes(header, netlist),
+        includes(header, netlist, 'events'),
         f'.param code={code}',
         'vdda vdda 0 {vdd}',
         'vddd vddd 0 {vdd}',
@@ -61,7 +61,9 @@ def deck(header, netlist, code):
         *[f'cw_cc{bit} cc{bit} 0 5f' for bit in range(6)],
         'cw_rst rst 0 10f',
 
-        '.options method=gear reltol=1e-4',
+        # The controller runs as events, as in the channel bursts, which cut the slow_cold run
+        # from over 30 minutes with the kit-cell controller.
+        '.options method=trap reltol=1e-4',
         f'.tran 20p {EDGE + 35e-9} 0 50p',
         '.control',
         'set wr_singlescale',

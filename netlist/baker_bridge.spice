@@ -5,7 +5,7 @@
 
 xbias VDDA VSS IB_TIA IB_S2 VBN VBP bb_bias
 xtia VDDA VSS ELEM VP VT IB_TIA CAL CRST bb_tia
-xstage2 VDDA VSS VT VCM V2 GAIN1 GAIN0 IB_S2 RST bb_stage2
+xstage2 VDDA VSS VT VCM V2 GAIN1 GAIN0 IB_S2 CRST bb_stage2
 xquant VDDA VDDD VSS V2 VCM VQP VQN CLK RST CAL HOLD CODE2 CODE1 CODE0 HI LO bb_quantizer
 xbridge VDDA VSS VCM VREFP VREFN T6 T5 T4 T3 T2 T1 T0 ELEM VP CC5 CC4 CC3 CC2 CC1 CC0 RC3 RC2 RC1 RC0 RST bb_bridge
 xctrl CLK RST_N HI LO CAL_EN CC_PIN5 CC_PIN4 CC_PIN3 CC_PIN2 CC_PIN1 CC_PIN0

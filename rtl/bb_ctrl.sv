@@ -57,7 +57,32 @@ module bb_ctrl_logic (
 );
 
     localparam logic [6:0] RESET_LEVEL = 7'b0000111;
-    localparam logic [5:0] START_CODE = 6'd32;
+
+    // trim search, in clocks of CLK counted from each trial's start
+    // Every C_C unit is connected under the clamp while RST_N is low, and only then is the
+    // first trial code selected, with the clamp still on, so that no unit joins VP uncharged.
+    localparam int SELECT_CLOCKS = 4;
+    localparam int SETTLE_CLOCKS = 2;
+    // stage 2 is to take its reset from CRST, and needs ten clocks to bring V2 to VCM
+    localparam int RESET_END = 10;
+    localparam int RESTART_CLOCKS = 2;
+    // The DAC rests at the reset level, so that VP does not step when the clamp lets go.
+    localparam logic [6:0] REST_LEVEL = RESET_LEVEL;
+    localparam logic [6:0] PULSE_LEVEL = 7'b0111111;
+
+    // The pulse comes ten clocks after the integrator reset opens, so that the TIA has settled
+    // from the reset switch's charge. The read is four clocks after the pulse edge, where the
+    // motional charge reads near 20 fF. Trials 30 clocks apart put each read where the
+    // previous pulse's ring crosses zero.
+    localparam int TRIAL_CLOCKS = 30;
+    localparam int HOLD_AT = 20;
+    localparam int PULSE_AT = 20;
+    localparam int PULSE_CLOCKS = 4;
+    localparam int READ_AT = 24;
+    localparam int RELEASE_AT = 25;
+
+    // codes taken off the search's result for a systematic error of the reads
+    localparam logic [5:0] CODE_OFFSET = 6'd0;
 
     // reset synchroniser
     logic [1:0] reset_sync;
@@ -65,7 +90,98 @@ module bb_ctrl_logic (
         if (!RST_N) reset_sync <= 2'b00;
         else reset_sync <= {reset_sync[0], 1'b1};
     end
-    assign RST = !reset_sync[1];
+    logic reset;
+    assign reset = !reset_sync[1];
+
+    typedef enum logic [2:0] {PRECHARGE, SELECT, SETTLE, TRIAL, RESTART, TRACK} phase_t;
+    phase_t phase;
+    logic [4:0] clock_count;
+    logic [2:0] bit_index;
+    logic [5:0] trial_code;
+    logic [6:0] search_level;
+    logic clamp, integrator_reset, hold_request, below;
+    logic [5:0] last_code;
+    assign last_code = {trial_code[5:1], below};
+
+    always_ff @(posedge CLK or posedge reset) begin
+        if (reset) begin
+            phase <= PRECHARGE;
+            clock_count <= '0;
+            bit_index <= 3'd5;
+            trial_code <= 6'd63;
+            search_level <= REST_LEVEL;
+            clamp <= 1'b1;
+            integrator_reset <= 1'b1;
+            hold_request <= 1'b0;
+            CAL_DONE <= 1'b0;
+        end else begin
+            clock_count <= clock_count + 1'b1;
+            case (phase)
+                PRECHARGE: begin
+                    if (!CAL_EN) begin
+                        phase <= TRACK;
+                        clamp <= 1'b0;
+                        integrator_reset <= 1'b0;
+                        CAL_DONE <= 1'b1;
+                    end else begin
+                        phase <= SELECT;
+                        trial_code <= 6'd32;
+                        clock_count <= '0;
+                    end
+                end
+                SELECT: if (clock_count == SELECT_CLOCKS - 1) begin
+                    phase <= SETTLE;
+                    clamp <= 1'b0;
+                    clock_count <= '0;
+                end
+                SETTLE: if (clock_count == SETTLE_CLOCKS - 1) begin
+                    phase <= TRIAL;
+                    clock_count <= '0;
+                end
+                TRIAL: begin
+                    integrator_reset <= clock_count < RESET_END;
+                    hold_request <= clock_count >= HOLD_AT && clock_count < RELEASE_AT;
+                    search_level <= (clock_count >= PULSE_AT && clock_count < PULSE_AT + PULSE_CLOCKS) ? PULSE_LEVEL : REST_LEVEL;
+
+                    if (clock_count == READ_AT + 1 && bit_index == 3'd0) begin
+                        phase <= RESTART;
+                        clock_count <= '0;
+                        clamp <= 1'b1;
+                        integrator_reset <= 1'b1;
+                        hold_request <= 1'b0;
+                        search_level <= REST_LEVEL;
+                        CAL_DONE <= 1'b1;
+                        trial_code <= last_code > CODE_OFFSET ? last_code - CODE_OFFSET : 6'd0;
+                    end else begin
+                        // A fall of V2 below its stored resting value means that C_C lies below
+                        // the balance, so the bit is kept and the trim stays on the heavy-ELEM side.
+                        if (clock_count == READ_AT + 1)
+                            trial_code[bit_index] <= below;
+                        if (clock_count == TRIAL_CLOCKS - 1) begin
+                            clock_count <= '0;
+                            integrator_reset <= 1'b1;
+                            bit_index <= bit_index - 1'b1;
+                            trial_code[bit_index - 1'b1] <= 1'b1;
+                        end
+                    end
+                end
+                RESTART: if (clock_count == RESTART_CLOCKS - 1) begin
+                    phase <= TRACK;
+                    clamp <= 1'b0;
+                    integrator_reset <= 1'b0;
+                end
+                default: clock_count <= clock_count;
+            endcase
+        end
+    end
+
+    assign RST = reset || clamp;
+    assign CAL = CAL_EN && phase != TRACK;
+    // CRST is high under the clamp in either mode, so that stage 2 can take its reset from it
+    assign CRST = RST || (CAL && integrator_reset);
+    assign HOLD = hold_request;
+    assign CC_TRIM = trial_code;
+    assign CC = CAL_EN ? trial_code : CC_PIN;
 
     // tracking state as a thermometer
     // Each bit is written as its own and-or of HI and LO, so that the comparators reach every
@@ -85,6 +201,12 @@ module bb_ctrl_logic (
             T <= RESET_LEVEL;
             UP <= 1'b0;
             DN <= 1'b0;
+            below <= 1'b0;
+        end else if (CAL) begin
+            T <= search_level;
+            UP <= 1'b0;
+            DN <= 1'b0;
+            below <= LO && !HI;
         end else begin
             T <= next;
             UP <= HI && !LO && !T[6];
@@ -96,21 +218,5 @@ module bb_ctrl_logic (
     assign CODE[2] = T[3];
     assign CODE[1] = (T[1] && !T[3]) || T[5];
     assign CODE[0] = (T[0] && !T[1]) || (T[2] && !T[3]) || (T[4] && !T[5]) || T[6];
-
-    // bridge code, taken from the pins until the trim search is built
-    always_ff @(posedge CLK or posedge RST) begin
-        if (RST) begin
-            CAL_DONE <= 1'b0;
-            CC_TRIM <= START_CODE;
-        end else begin
-            CAL_DONE <= !CAL_EN;
-            CC_TRIM <= START_CODE;
-        end
-    end
-
-    assign CC = CAL_EN ? CC_TRIM : CC_PIN;
-    assign CAL = 1'b0;
-    assign CRST = 1'b0;
-    assign HOLD = 1'b0;
 
 endmodule
