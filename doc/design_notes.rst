@@ -21,6 +21,15 @@ Top current sources at 1 um
 R_F and CAL switches too narrow
    A 4 um gate in series with R_F had 21 kohm at slow_cold (7 % of R_F), and 1 um calibration gates had about 100 kohm. They are 24 um and 16 um wide now.
 
+Input stage out of range at the lowest gain
+   With VP at VCM - 0.25 V the NMOS tail had 3 mV across it at ss, 1.08 V and -40 C, because the NMOS gates sat on VP. The NMOS gates are now AC-coupled through 2 pF and biased through 2 Mohm of rhigh about 0.25 V above VCM, and the PMOS pair alone closes the DC loop. The worst saturation margin is 52 mV at slow_cold. At ss and ff with 1.08 V and 105 C it is only 22 and 4 mV.
+
+Leaking C_F copy
+   Copy plates parked at VSS while CAL was low let the 16 um off switches pull 92 nA from VP at fast_hot, which moved VP by 92 mV on its 1 Mohm. The copy plates now float while CAL is low, and VP moves by 0.8 mV.
+
+Slow tail mirror
+   A 160 um by 1 um tail mirror gate slowed VT's follow of a VP step by a third. The mirror is 80 um by 0.5 um now.
+
 Stage 2
 -------
 
@@ -42,6 +51,15 @@ Second-stage PMOS in triode
 Stage-2 loop probe
    The stage-2 loop was first opened by Tian's method at a 0 V source between the output stage and OUT, which placed an ideal source inside the block. The source is gone, and the phase margin is now taken from two current injections, at OUT and at the summing node X. It agrees with the earlier figures within 3 degrees at every gain code and corner. Once stage 2 is drawn, X must keep its label in the layout for the deck to reach it.
 
+Feedback switches forward-biased into VCM
+   The PMOS feedback switches had their wells on VCM while parked sections tied their drains to OUT, so their junctions were forward-biased by up to 0.4 V at full scale. This was a stiff exponential for the simulator and a leak into VCM on silicon. The wells are on VDDA now, and the gains moved by at most 0.15 dB.
+
+Output far from VCM after start-up
+   After a 1 us supply ramp the output needed 20 us at typical and about 0.5 ms at slow_cold to return to VCM through its weak-inversion DC path. RST now pulls the DC path's gates to the rails, which brings V2 within 0.02 mV of VCM at typical and 18 mV at slow_cold by the end of reset.
+
+Stage-2 benches on the bias core
+   With bb_bias in place of an ideal 10 uA the operating point failed at slow_cold at 6 and 12 dB. The decks now give a nodeset near the running state and a 1 Tohm shunt. The bias core gives 6.4 uA there, and the worst phase margin fell to 61 deg.
+
 Quantizer
 ---------
 
@@ -58,13 +76,22 @@ Threshold step 15 % low
    The bits were released while the refresh switch was still closing, so part of each bit step leaked to VCM. The bit release now follows the switch by three inverters, and the switch gate is driven harder.
 
 Refresh switch too weak when cold
-   A refresh switch of L = 0.13 um has 294 kohm at ss, -40 C and 1.08 V. L = 0.5 um conducts better there (15.6 kohm), but its time constant is still 3 ns against a 1.3 ns refresh, so the code-3 thresholds sit 16 to 22 mV off at slow_cold. This is still open.
+   A refresh switch of L = 0.13 um had 294 kohm at ss, -40 C and 1.08 V, and at L = 0.5 um its time constant was still 3 ns against a 1.3 ns refresh. It was also closing while the bits swung to their neutral code, when it conducts worst, so the plates sat 16 to 30 mV off at slow_cold. The refresh now starts two delay stages after the falling edge, once the bits have settled, with a 2.5 um by 0.3 um switch. The thresholds are within 7.2 mV at every corner.
+
+Plate step 4 % high
+   The threshold step was 86 mV at typical against 82.8 mV, and the plates had not settled at the edge. The bit drivers were widened, the attenuation capacitor enlarged and the offset capacitor retrimmed, which gives 82.0 to 82.6 mV.
 
 Bottom plates slow when cold
    Minimum-size bit drivers ramped the bottom plates over 0.7 ns at ss and -40 C. The drivers are about twice as wide now.
 
 Comparator decision slowed by the output latch
    The output NOR latch cost about 190 ps and weak sinks slowed decisions at low common mode (0.47 to 0.78 ns at typical). Stronger sinks, latch and NOR give 0.38 to 0.42 ns at typical. At slow_cold it is still 0.76 to 1.09 ns.
+
+Comparator tail on after the decision
+   The PMOS pair fed the clocked sinks for the whole evaluation phase, 59 uA for both comparators at fast_hot. The PMOS tail gate is now the NAND of CLK and an undecided latch. A first version with two series devices in the tail left a charge on the tail node that depended on the last decision, which gave 1 mV of hysteresis.
+
+Comparator offset from the sinks
+   A mismatch run gives 58 mV of offset sigma, because the clocked sinks are driven to the full supply and carry far more current than the input pairs. In a scratch comparator, 2 um2 input pairs gave 3 to 6 mV, but their kick on the 0.33 pF plates reached 30 mV, decisions took 2.5 ns at slow_cold and the quantizer drew 122 uA at typical. This is still open.
 
 Feedback DAC and bridge
 -----------------------
@@ -91,10 +118,28 @@ XSPICE instances shrank every time step
    The controller as a d_cosim of its synthesised netlist halved the cost of a Newton iteration but took 2.4 times the time points under gear. One adc_bridge on a static node did the same to the all-transistor channel (2949 to 7269 points on a 120 ns slice), and trtol changed nothing, so the extra points do not come from the bridged edges. Trapezoidal steps took 5277 points, so the event-model runs use trapezoidal integration, at about half the time of the all-transistor slice under gear.
 
 Transistor-level logic dominates the whole-channel run time
-   The synthesised controller was about 630 transistors, each costing near 10 us of model evaluation per Newton iteration, more than twice the cost of the whole analog channel. A 40 ns slice of the controller alone took 43 s with a 20 ps step limit. The bitstreams UP and DN are now taken from the comparator latches, which hold their decision for the whole clock, so two flip-flops went. The channel bursts run with gear integration at reltol 1e-3, which took 1163 time points on a 60 ns slice against 3037 at reltol 1e-4.
+   The synthesised controller was about 630 transistors, each costing near 10 us of model evaluation per Newton iteration, more than twice the cost of the whole analog channel. A 40 ns slice of the controller alone took 43 s with a 20 ps step limit. The long runs now take the controller as events (see below), and run at reltol 1e-3, which took 1163 time points on a 60 ns slice against 3037 at reltol 1e-4.
 
 Yosys write_spice netlist not usable as it is
    write_spice orders each cell's pins as the Liberty file lists them, leaves out the supply pins and joins aliased nets with 0 V sources, so its netlist neither matches the kit's subcircuits nor keeps ideal sources out of the logic. The synthesised netlist is written as JSON instead, and scripts/netlist_spice.py maps it onto the kit's subcircuit pin order with VDDD and VSS, giving an aliased output a kit buffer of its own.
 
 Trapezoidal integration stopped at fast_hot
-   Trapezoidal steps at reltol 1e-3 took the fewest time points on the 60 ns slice (881), but a channel run at fast_hot stopped 470 ns in with a timestep too small at VCM once stage 2 lost its probe source. The channel bursts use gear integration at reltol 1e-3.
+   Trapezoidal steps at reltol 1e-3 took the fewest time points on the 60 ns slice (881), but a channel run at fast_hot stopped 470 ns in with a timestep too small at VCM once stage 2 lost its probe source. The stage-2 feedback switches then forward-biased their wells on VCM (see Stage 2). With the controller as events, trapezoidal runs finished at every corner, and the long runs use them.
+
+Layout
+------
+
+Bit lines crossing other bits' units bent the C_C steps
+   The first array was a checkerboard common centroid with all six bit lines under every column. Extracted, it had 0.44 LSB of DNL and 1.3 LSB of INL, with 80 fF between the lines of bits 4 and 5. An off bit floats, so that coupling adds to C_C according to which other bits are on. Bits now fill columns, each line runs on Metal2 under its own units, and the small switches sit beside their column, which gives 0.17 to 0.21 LSB.
+
+Drawn array heavier at code 0
+   The drawn array has 278 fF at code 0 against 113 fF in the schematic at typical, because the bottom plates of off bits and their lines reach the substrate. The balance code of a 0.5 pF element moves down by about 3 codes.
+
+Magic's rhigh fails DRC
+   Magic writes rhigh without the EXTBlock and nSD layers and its guard ring leaves no room to add them. RBIAS and the TIA's rhigh resistors are the kit's KLayout PCells, read into Magic with GDS read-only, 1.4 um apart.
+
+Calibration switches across C_F lowered the transimpedance
+   The first extraction of the TIA lost 10 % of its 5 MHz transimpedance, because the 16 um switches across C_F added about 18 fF through their drain-source coupling. They are now drawn with Metal1 stripes and take drain and source from the outer stripes of three fingers, which halves the coupling, and the switch of the C_F copy on VP is drawn the same way. The transimpedance is 3 % below the schematic's.
+
+Extracted TIA and named probes
+   The extracted TIA keeps no instance names, so a bench that reads a device's operating point by name stops once the cell has its layout. The input-range bench reads a copy of the schematic under its own name.

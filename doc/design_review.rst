@@ -91,24 +91,79 @@ A second reading of the plan and the specification, with no simulation, raised f
      - The DAC step at VP follows C_FB/(C_FB + C_C + C_P), so a correctly trimmed 0.5 pF element gets about 1.6 times the nominal loop gain and a 2.7 pF element about 0.75 times. The calibration bench's balance codes (about 10, 32 and 54 for 0.5, 1.6 and 2.7 pF at typical) confirm the spread.
      - breaks sndr at the ends of the C_S range
      - Scale the C_FB unit in both arms from the top bits of the trimmed code.
-     - Open, listed as ``kd_scaling``. Needs model and transistor bursts at 0.5 and 2.7 pF.
+     - Open, listed as ``kd_scaling``. Pads on both arms held k_d within 8 % but loaded ELEM and made the loop swing from rail to rail at slow_cold, so they were taken out again (design notes). Row ``channel_cs_ends`` runs bursts at 0.5 and 2.7 pF at every corner.
    * - 2
      - At the 6 dB setting VP swings VCM +/- 0.22 V at full scale, beyond the input range of a one-tail current-reuse stage at 1.08 V and -40 C.
      - breaks channel at slow_cold, 6 dB
      - Separately biased N and P input gates, or a limited VP swing at the lowest gain.
-     - Held for the present TIA, whose tails leave saturation below about VCM - 0.02 V at ss, 1.08 V, -40 C. Open, listed as ``tia_input_range``.
+     - The NMOS input gates are AC-coupled to their own bias and the PMOS pair closes the DC loop. Row ``tia_input_range`` (bench ``tia_range``) at every corner, and row ``channel_6db`` at slow_cold.
    * - 3
      - A sign read against thresholds 72 mV apart lets a 2 mV TIA offset hide imbalances of up to 31 fF.
      - breaks residual_mismatch
      - Store the resting V2 before each pulse and compare the pulsed V2 with it, and include amplifier mismatch in the mismatch bench.
-     - Not built yet. The rule is part of the ``calibration_search`` entry.
+     - The quantizer refreshes its plates from V2 while CAL is high and holds them while HOLD is high. Row ``quantizer_cal_read`` (bench ``quantizer_cal``) and row ``residual_mismatch``.
    * - 4
      - Unselected C_C units hold no charge, so selecting them during the search pulls VP down by about 0.1 V and saturates stage 2.
      - breaks residual
      - Connect every C_C unit and the C_F copy while reset clamps VP, then select the starting code, and run the bench from the supply ramp.
-     - Not built yet. The rule is part of the ``calibration_search`` entry.
+     - The controller holds code 63 and CAL while RST_N is low and selects code 32 only after that, with the clamp still on. Rows ``residual`` and ``cal_time`` (bench ``calibration``, from a supply ramp).
    * - 5
      - No configuration of kind analog checks the drawn core, so the noise and tia_pm rows pass on the schematic.
      - breaks the extracted rows
      - A kind analog configuration for the TIA and the C_C array, with DRC, LVS and the extracted tia_noise and tia_loop rows.
-     - Not built yet, listed as ``drawn_core``.
+     - Both cells are drawn by the scripts in ``layout``. The configuration ``signoff/baker_bridge_core.toml`` checks DRC, LVS and row ``core_pm``, and ``signoff/baker_bridge.toml`` simulates both cells extracted.
+
+Review of the first landing
+---------------------------
+
+The channel of the first landing was run on a copy with other elements, gains and amplitudes, and the revised plan was read once more by hand. The findings add to the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-12
+     - The register clock came 0.76 ns after CLK at typical, before a fifth of the decisions and their logic, so the loop delay depended on the data and UP and DN were not the steps fed back.
+     - breaks sndr, channel
+     - The state, UP and DN are registered on CLK delayed by four kit delay cells, and the comparators reach each flop through one complex gate.
+     - Bench ``decision`` (controller as kit cells, every corner), rows ``decision_late`` and ``decision_margin``. The quantizer bench prints decision time down to 0.1 mV, row ``quantizer_decision``.
+   * - DR-13
+     - Four of fourteen long whole-channel runs stopped with a time step too small at VCM.
+     - breaks every whole-channel row somewhere
+     - The stage-2 feedback switches have their wells on VDDA, so no junction on VCM is forward-biased. The long runs take the controller as events and trapezoidal steps.
+     - Every run of the benches ``channel`` (with 0.5 and 2.7 pF and 6 dB) and ``calibration`` at every corner. A run that stops fails its rows.
+   * - DR-14
+     - A full-scale tone held the state at a rail for 20 to 40 ns of every half period.
+     - breaks sndr
+     - DR-12 fixed. The channel bench prints the share of clocks at a rail (``rail_share``).
+     - The model rows are not built yet. The transistor records of ``make sndr-record`` are in the README.
+   * - DR-15
+     - A microsecond of the whole channel cost about 20 core-minutes, two thirds of it in the kit-cell controller.
+     - breaks the CI time limit
+     - The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and drivers, with trapezoidal steps. The channel bench adds the controller's power from a 100 ns kit-cell slice of the same burst.
+     - The README gives the core-minutes per simulated microsecond and the CI wall time.
+   * - DR-16
+     - Three benches biased or loaded a block unlike the channel.
+     - costs margin
+     - bb_bias in the stage-2 decks, the step deck through the controller with the quantizer as load, bias_start into both consumers' mirrors with the settle time as printed.
+     - Rows ``stage2_gain_*``, ``stage2_pm``, ``bias_start``, ``step_sign_first`` and ``step_sign_late``.
+   * - DR-17
+     - With CAL high the TIA's feedback factor rises about four times at C_S = 0.5 pF.
+     - breaks calibration
+     - The TIA is sized for both modes.
+     - Bench ``tia_cal_loop``, row ``tia_cal_pm``, on the extracted TIA.
+   * - DR-18
+     - 1024-cycle transistor records gave 34.9 dB at 0 dBFS and 40.9 dB at -3 dBFS.
+     - breaks sndr
+     - DR-12 fixed, thresholds within 10 mV.
+     - ``make sndr-record`` at typ, results in the README. The model's noise comparison is not built yet.
+   * - DR-19
+     - Trials spaced at one ring half period add the rings of earlier short pulses at the read.
+     - breaks residual
+     - Pulse sign, width and spacing chosen together and measured on the element model.
+     - Bench ``calibration``, rows ``residual`` and ``residual_mismatch``.
