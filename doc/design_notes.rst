@@ -60,6 +60,9 @@ Output far from VCM after start-up
 Stage-2 benches on the bias core
    With bb_bias in place of an ideal 10 uA the operating point failed at slow_cold at 6 and 12 dB. The decks now give a nodeset near the running state and a 1 Tohm shunt. The bias core gives 6.4 uA there, and the worst phase margin fell to 61 deg.
 
+Node shunt hid a cold phase margin
+   The 1 Tohm shunt that lets the stage-2 operating point converge outweighs the weak-inversion DC path on the summing node at -40 C. At ss, 1.08 V and -40 C with bcs passives it put V2 411 mV above VCM and showed 56.6 deg at 6 dB where the true margin is 53.3 deg. This lies outside the locked corners and is still open.
+
 Quantizer
 ---------
 
@@ -104,6 +107,9 @@ Reference inverter too weak at the highest gain
 
 VP half a level off centre after reset
    While reset clamps VP to VCM the state is y = 3, so after reset VP sat at VCM for y = 3 instead of y = 3.5, and the channel runs showed the state pinned at 0 for ten clocks in each negative half of a full-scale burst. A half unit of 100 fF on each arm is held at VREFP during reset and falls to VREFN at its release, which centres VP.
+
+Start-up run stopped at slow_cold
+   The start-up deck stopped with a time step too small at 434 ns on VCM, as the controller's cells switch on a 0.47 V supply. The step limit is now 2 ns instead of 10 ns, and the run completes with VP 4.4 mV from VCM at the release.
 
 Controller
 ----------
