@@ -128,9 +128,10 @@ def main():
     settled = instants >= FIRST + SETTLE
     print(f'rail_share = {np.mean((state[settled] == 0) | (state[settled] == 7)):.3f}')
 
-    # The power figure belongs to the channel at its nominal point only, because the
-    # controller's slice is run there alone.
-    if cs_pf != 1.6 or gain_code != 3:
+    # The power figure belongs to the channel at its nominal point at typ only, because the
+    # controller's slice is run there alone. At slow_cold the kit-cell slice took longer than
+    # the whole burst.
+    if cs_pf != 1.6 or gain_code != 3 or os.environ.get('SIGNOFF_CORNER') != 'typ':
         return
     analog, events_logic, *references_used = supply_power(folder, 100e-9, stop)
     slice_folder = folder / 'controller_slice'
