@@ -31,7 +31,7 @@ First review
      - A rounding capacitor on the VP arm made the search trim short by 25 to 75 fF.
      - breaks residual
      - No rounding capacitor. The search truncates towards the heavy-ELEM side.
-     - Not built yet: the calibration search is pending. The balance search of the ``calibration`` and ``channel`` benches already truncates to the heavy-ELEM side.
+     - Bench ``calibration``, row ``residual`` at 0.5, 1.6 and 2.7 pF, still open. The cases at k x 50 + 20 and + 30 fF belong to the controller bench, which is not built yet.
    * - DR-4
      - A residual with the ELEM side lighter by 75 fF costs 16 dB of SQNR.
      - breaks sndr
@@ -41,12 +41,12 @@ First review
      - k_d, and with it L0, moves by 2:1 over C_S of 0.5 to 2.7 pF and by 13 % more at slow_cold.
      - breaks sndr
      - The operating point was moved to hold 48 dB over k_d of +/- 20 %, and k_d must be held within 20 % across the trim range.
-     - Open. The C_FB arms are not yet scaled with the trim code (second review, case 1), and the model rows at 0.5 and 2.7 pF are pending.
+     - Open, listed as ``kd_scaling`` (second review, case 1). The model rows at 0.5 and 2.7 pF are not built yet.
    * - DR-6
      - The calibration read sees TIA lag, motional charge and ring rather than the 25 fF signal.
      - breaks residual, cal_time
      - Charge-amplifier mode during the trials, alternating one to two clock pulses, a read within about 7 ns and trials spaced by one ring half period.
-     - Not built yet. The TIA's CAL switches exist (R_F out, C_F raised), but the reset across C_F and the C_F copy on VP are missing.
+     - Bench ``calibration``: the TIA keeps its 0.13 pF C_F with a copy on VP and is reset before each trial, and the read comes 18.5 ns after a four-clock pulse. Rows ``residual`` and ``cal_time``, still open.
    * - DR-7
      - VP starts up through 1 Mohm with no precharge and sits 0.2 to 0.3 V low during calibration.
      - breaks function at start-up
@@ -165,5 +165,5 @@ The channel of the first landing was run on a copy with other elements, gains an
    * - DR-19
      - Trials spaced at one ring half period add the rings of earlier short pulses at the read.
      - breaks residual
-     - Pulse sign, width and spacing chosen together and measured on the element model.
+     - Pulses of one sign, four clocks long and three levels up, trials 30 clocks apart. On the element model the earlier rings come to -0.9 to -6.6 fF at the read (-25 fF at 26 clocks).
      - Bench ``calibration``, rows ``residual`` and ``residual_mismatch``.
