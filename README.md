@@ -49,8 +49,8 @@ The TIA and the C_C array are drawn (layout/), and every bench that holds them s
 | decision for 1 mV (quantizer_decision) | at most 1300 ps | 492 | 1028 | 372 | schematic | decks |
 | quantizer supply current (quantizer_current) | at most 80 uA | 63.9 | 54.8 | 77.8 | schematic | decks |
 | wrong reads for 2 mV about the held V2 (quantizer_cal_read) | 0 | 2 | 2 | 2 | schematic | decks |
-| clocks registered late in a 40-clock burst (decision_late) | 0 | 0 | @@SLOWLATE@@ | 0 | extracted core | decision |
-| worst register margin over those clocks (decision_margin) | above 0 | 0.54 ns | @@SLOWMARGIN@@ | 0.66 ns | extracted core | decision |
+| clocks registered late in a 40-clock burst (decision_late) | 0 | 0 | not finished | 0 | extracted core | decision |
+| worst register margin over those clocks (decision_margin) | above 0 | 0.54 ns | not finished | 0.66 ns | extracted core | decision |
 | bridge residual after trim at 0.5, 1.6 and 2.7 pF (residual) | at most 75 fF | 18.7, 7.8, -46.6 | not measured | 51.9, 28.5, 3.8 | extracted core | calibration |
 | residual before trim, starting code 32 (printed only) | | -1237, -138, 973 fF | not measured | -1064, 29, 1135 fF | extracted core | calibration |
 | calibration done after RST_N (cal_time) | at most 1000 ns | 925 | not measured | 925 | extracted core | calibration |
@@ -72,7 +72,7 @@ The first landing's records gave 34.9 dB at 0 dBFS. The record through the make 
 
 ### Run time
 
-ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. The channel bench printed 14 to 19 core-minutes per microsecond (`core_minutes_per_us`) in runs that shared the machine with twice as many processes as cores. The `.ci/run` of commit eac468f on a clean clone had not finished after 90 minutes of wall time, while other runs shared the machine; its calibration bench alone ran 17 whole-channel runs.
+ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. The channel bench printed 14 to 19 core-minutes per microsecond (`core_minutes_per_us`) in runs that shared the machine with twice as many processes as cores. The `.ci/run` of commit eac468f on a clean clone had not finished after 78 minutes of wall time, while other runs shared the machine until about 11:30; its calibration bench alone ran 17 whole-channel runs.
 
 ## Use
 
