@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import DAC_SPAN, QUANTIZER_SPAN, ROOT, environment, includes, run_deck  # noqa: E402
+from bench import DAC_SPAN, QUANTIZER_SPAN, ROOT, environment, includes, parse_points, run_deck  # noqa: E402
 
 START_CODE = 32
 RAMP = 100e-9
@@ -79,7 +79,9 @@ def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
         'ctest elem 0 1e-21',
         'xchannel elem vdda vddd 0 vcm vrefp vrefn vqp vqn clk rst_n cal_en 0 0 0 0 0 0 0 0 0 0 vdda vdda',
         '+ up dn code2 code1 code0 cal_done trim5 trim4 trim3 trim2 trim1 trim0 baker_bridge',
-        '.options method=trap reltol=1e-3',
+        # Without a shunt on every node the AC points' operating point failed at slow_cold and fell
+        # back to a transient one that had not settled, which left C_C without effect on the bridge.
+        '.options method=trap reltol=1e-3 rshunt=1e12',
         '.control',
         'set wr_singlescale',
         'save v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)',
@@ -107,30 +109,20 @@ def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
     return '\n'.join(body) + '\n'
 
 
-def parse_points(output):
-    points = {}
-    for line in output.splitlines():
-        match = re.match(r'point (\S+) (\S+) (\S+) (\S+)$', line.strip())
-        if match:
-            code, extra, real, imag = match.groups()
-            points[(int(float(code)), float(extra) > 0)] = complex(float(real), float(imag))
-    return points
-
-
 def crossing(points, codes, extra_codes):
     """Fractional code where VT equals VP at 5 MHz, and the capacitance of one code step there."""
-    step = (points[(63, False)] - points[(0, False)]) / 63
+    step = (points[(63, 0)] - points[(0, 0)]) / 63
 
     def along(q):
         return (q * step.conjugate()).real / abs(step) ** 2
 
-    values = [along(points[(code, False)]) for code in codes]
+    values = [along(points[(code, 0)]) for code in codes]
     signs = [value > 0 for value in values]
     changes = [index for index in range(len(codes) - 1) if signs[index] != signs[index + 1]]
     if len(changes) != 1:
         raise SystemExit(f'the bridge balance is not bracketed once between codes 0 and 63 ({len(changes)} sign changes)')
     balance = measure.zero_crossing(codes, values)
-    shifts = [along(points[(code, False)]) - along(points[(code, True)]) for code in extra_codes]
+    shifts = [along(points[(code, 0)]) - along(points[(code, EXTRA_FF)]) for code in extra_codes]
     if min(shifts) <= 0:
         raise SystemExit('extra capacitance on ELEM did not move the balance to a higher code')
     unit_ff = EXTRA_FF * 1e15 / np.interp(balance, extra_codes, shifts)
@@ -147,7 +139,9 @@ def main():
     extra_codes = list(range(4, 64, 8))
     # the points go to a file of their own, since ngspice's notes can break into its log lines
     (folder / 'points.txt').unlink(missing_ok=True)
-    run_deck(folder, 'search', deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes))
+    output = run_deck(folder, 'search', deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes))
+    if 'Transient op started' in output:
+        raise SystemExit('an AC point took its operating point from the transient fallback')
 
     points = parse_points((folder / 'points.txt').read_text())
     if len(points) != len(codes) + len(extra_codes):

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import QUANTIZER_SPAN, balance, code_sources, environment, includes, references, run_deck  # noqa: E402
+from bench import QUANTIZER_SPAN, balance, code_sources, environment, includes, references, run_deck, seed_operating_point  # noqa: E402
 
 TONE = 5e6
 FULL_SCALE = 0.028
@@ -136,7 +136,8 @@ def main():
     analog, events_logic, *references_used = supply_power(folder, 100e-9, stop)
     slice_folder = folder / 'controller_slice'
     slice_folder.mkdir(exist_ok=True)
-    run_deck(slice_folder, 'slice', burst_deck(header, netlist, code, cs_pf, gain_code, CONTROLLER_SLICE[1], 'cells'))
+    slice_deck = burst_deck(header, netlist, code, cs_pf, gain_code, CONTROLLER_SLICE[1], 'cells')
+    run_deck(slice_folder, 'slice', seed_operating_point(slice_folder, 'slice', slice_deck))
     controller = supply_power(slice_folder, *CONTROLLER_SLICE)[1]
     print(f'power_mw = {(analog + controller + sum(references_used)) * 1e3:.4f}')
     print(f'ctrl_mw = {controller * 1e3:.4f}')

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from bench import ROOT, balance, environment, run_deck  # noqa: E402
+from bench import ROOT, balance, environment, run_deck, seed_operating_point  # noqa: E402
 from channel import burst_deck  # noqa: E402
 
 START, STOP = 60e-9, 260e-9
@@ -26,7 +26,7 @@ def main():
     deck = burst_deck(header, netlist, int(np.floor(crossing)), 1.6, 3, STOP, 'cells')
     deck = deck.replace('save v(clk)', 'save v(xchannel.hi) v(xchannel.lo) v(up) v(dn) v(xchannel.xctrl.clk_register) v(clk)')
     deck = deck.replace('wrdata state.txt', 'wrdata decision.txt v(xchannel.hi) v(xchannel.lo) v(up) v(dn) v(xchannel.xctrl.clk_register)\nwrdata state.txt')
-    run_deck(folder, 'decision', deck)
+    run_deck(folder, 'decision', seed_operating_point(folder, 'decision', deck))
 
     time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
     state = measure.state_from_bits(bits, vdd / 2)

@@ -132,6 +132,9 @@ Yosys write_spice netlist not usable as it is
 Trapezoidal integration stopped at fast_hot
    Trapezoidal steps at reltol 1e-3 took the fewest time points on the 60 ns slice (881), but a channel run at fast_hot stopped 470 ns in with a timestep too small at VCM once stage 2 lost its probe source. The stage-2 feedback switches then forward-biased their wells on VCM (see Stage 2). With the controller as events, trapezoidal runs finished at every corner, and the long runs use them.
 
+Operating point lost at slow_cold
+   With the controller as kit cells, the first Newton step of the operating point gave NaN on VCM, and at slow_cold gmin and source stepping then ran for over half an hour, so the decision bench never started its transient there. The calibration bench's AC points at slow_cold failed in the same way and fell back to ngspice's transient operating point, which had not settled and left C_C without effect on the bridge (no sign change over the 64 codes). A 1 Tohm shunt on every node lets the operating point converge in about a minute. The calibration deck carries the shunt, and fails if any point falls back to the transient operating point. The kit-cell runs solve a shunted operating point first and give it to the transient as a nodeset, so that the transient itself runs without the shunt.
+
 Layout
 ------
 

@@ -35,6 +35,27 @@ def run_deck(folder, name, text):
     return output
 
 
+def seed_operating_point(folder, name, text):
+    """The deck with a nodeset from an operating point solved beforehand with a shunt on every node.
+
+    With the controller as kit cells the operating point ran into NaN at the first Newton step, and
+    at slow_cold the transient's own gmin and source stepping then took over half an hour or failed.
+    A 1 Tohm shunt on every node lets a separate operating point converge in about a minute, and the
+    transient's own operating point starts from it and converges in a few iterations without the
+    shunt."""
+    circuit, _ = text.split('.control', 1)
+    op_deck = circuit.replace('.options ', '.options rshunt=1e12 ', 1)
+    if op_deck == circuit:
+        raise SystemExit(f'{name}: the deck has no options line for the operating point shunt')
+    run_deck(folder, f'{name}_op', op_deck + '.control\nop\nwrnodev operating_point.txt\n.endc\n.end\n')
+    lines = (folder / 'operating_point.txt').read_text().splitlines()
+    nodeset = [re.sub(r'^\.ic ', '.nodeset ', line) for line in lines if line.startswith('.ic ')]
+    if len(nodeset) < 100:
+        raise SystemExit(f'{name}: the operating point gave only {len(nodeset)} node voltages')
+    (folder / f'{name}_nodeset.spice').write_text('\n'.join(nodeset) + '\n')
+    return text.replace('.control', f'.include "{folder / (name + "_nodeset.spice")}"\n.control', 1)
+
+
 def includes(header, netlist, controller='cells'):
     """The cells, the SPICE levels and the controller, either as kit cells or as events."""
     lines = [f'.include "{header}"', f'.include "{netlist}"']
