@@ -84,7 +84,7 @@ def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
         '.options method=trap reltol=1e-3 rshunt=1e12',
         '.control',
         'set wr_singlescale',
-        'save v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)',
+        'save v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchannel.v2) v(vcm)',
         f'stop when v(cal_done) > {vdd / 2}',
         f'tran 0.1n {RELEASE + WAIT} 0 0.1n',
         'let finish = time[length(time)-1] + 5n',
@@ -92,7 +92,7 @@ def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
         'stop when time > $&finish',
         'resume',
         'rusage totiter traniter tranpoints',
-        'wrdata search.txt v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)',
+        'wrdata search.txt v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchannel.v2) v(vcm)',
         'destroy all',
         'delete all',
         'save v(xchannel.vt) v(xchannel.vp)',
@@ -148,7 +148,7 @@ def main():
         raise SystemExit('the AC balance points printed too few results')
     balance, unit_ff = crossing(points, codes, extra_codes)
 
-    time, (release, done, *bits) = measure.read_table(folder / 'search.txt', 8)
+    time, (release, done, *bits, v2, vcm) = measure.read_table(folder / 'search.txt', 10)
     finished = measure.crossings(time, done, vdd / 2)
     if len(finished) == 0:
         raise SystemExit('CAL_DONE did not rise')
@@ -161,6 +161,7 @@ def main():
     print(f'residual_ff = {(balance - trim) * unit_ff:.1f}')
     print(f'untrimmed_ff = {(balance - START_CODE) * unit_ff:.1f}')
     print(f'done_ns = {(finished[0] - released) * 1e9:.1f}')
+    print(f'v2_release_mv = {(np.interp(released, time, v2) - np.interp(released, time, vcm)) * 1e3:.2f}')
 
 
 if __name__ == '__main__':

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import QUANTIZER_SPAN, balance, code_sources, environment, includes, references, run_deck, seed_operating_point  # noqa: E402
+from bench import balance, channel_supplies, code_sources, environment, includes, run_deck, seed_operating_point  # noqa: E402
 
 TONE = 5e6
 FULL_SCALE = 0.028
@@ -37,13 +37,7 @@ def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, tone=N
         'channel bursts',
         includes(header, netlist, controller),
         f'.param code={code}',
-        'vdda vdda 0 {vdd}',
-        'vddd vddd 0 {vdd}',
-        *references(scale=scale),
-        f'vqp vqp_src 0 {{vdd/2+{QUANTIZER_SPAN}}}',
-        'rqp vqp_src vqp 100',
-        f'vqn vqn_src 0 {{vdd/2-{QUANTIZER_SPAN}}}',
-        'rqn vqn_src vqn 100',
+        *channel_supplies(scale),
         # the clock starts high, so that the capacitor DAC plates are tied to VCM in the operating point
         'vclk clk_src 0 pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)',
         'rclk clk_src clk 50',

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import FRONT_END, QUANTIZER_SPAN, balance, code_sources, environment, includes, references, run_deck  # noqa: E402
+from bench import FRONT_END, balance, channel_supplies, code_sources, environment, includes, run_deck  # noqa: E402
 
 DQ = 0.072
 EDGE = 40e-9
@@ -19,13 +19,7 @@ def deck(header, netlist, code):
         'dac step response',
         includes(header, netlist, 'events'),
         f'.param code={code}',
-        'vdda vdda 0 {vdd}',
-        'vddd vddd 0 {vdd}',
-        *references(),
-        f'vqp vqp_src 0 {{vdd/2+{QUANTIZER_SPAN}}}',
-        'rqp vqp_src vqp 100',
-        f'vqn vqn_src 0 {{vdd/2-{QUANTIZER_SPAN}}}',
-        'rqn vqn_src vqn 100',
+        *channel_supplies(),
         *front_end,
 
         # the clock starts high and rises every 5 ns from 5 ns, reset is released at 2 ns

@@ -110,6 +110,13 @@ def references(vrefp_ac='', scale=1):
             f'vrefn vrefn_src 0 {{vdd/2-{span / 2}}}', 'rrefn vrefn_src vrefn 100']
 
 
+def channel_supplies(scale=1):
+    """Both supplies, VCM, the DAC references and the quantizer references, each reference through 100 ohm."""
+    return ['vdda vdda 0 {vdd}', 'vddd vddd 0 {vdd}', *references(scale=scale),
+            f'vqp vqp_src 0 {{vdd/2+{QUANTIZER_SPAN}}}', 'rqp vqp_src vqp 100',
+            f'vqn vqn_src 0 {{vdd/2-{QUANTIZER_SPAN}}}', 'rqn vqn_src vqn 100']
+
+
 # bias, TIA and stage 2 at its highest gain, with the quantizer's input as its load
 FRONT_END = [
     'xbias vdda 0 ib_tia ib_s2 vbn vbp bb_bias',
