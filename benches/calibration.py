@@ -158,7 +158,9 @@ def main():
     print(f'balance_code = {balance:.3f}')
     print(f'unit_ff = {unit_ff:.2f}')
     print(f'trim_code = {trim}')
-    print(f'residual_ff = {(balance - trim) * unit_ff:.1f}')
+    # the row bounds the residual's size, and the side is printed beside it, heavy ELEM positive
+    print(f'residual_ff = {abs(balance - trim) * unit_ff:.1f}')
+    print(f'residual_side_ff = {(balance - trim) * unit_ff:.1f}')
     print(f'untrimmed_ff = {(balance - START_CODE) * unit_ff:.1f}')
     print(f'done_ns = {(finished[0] - released) * 1e9:.1f}')
     print(f'v2_release_mv = {(np.interp(released, time, v2) - np.interp(released, time, vcm)) * 1e3:.2f}')

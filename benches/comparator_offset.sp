@@ -21,6 +21,8 @@ cout_n outn 0 5f
 * step that shrinks by the ratio every cycle, so 24 decisions end within 0.1 mV.
 vmove move 0 pulse(0 1 {2.5n+3.2n} 20p 20p 0.6n {period})
 cacc acc 0 1p
+* a DC path lets the operating point converge without the transient fallback
+racc acc 0 1e12
 bsearch 0 acc i={1.6m*first_step}*exp({ln(ratio)/period}*(time-5n))*v(move)*(v(outp) > {vdd/2} ? -1 : 1)
 bin input 0 v=v(ref_src)+v(acc)
 rin input in 1k

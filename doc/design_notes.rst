@@ -94,7 +94,25 @@ Comparator tail on after the decision
    The PMOS pair fed the clocked sinks for the whole evaluation phase, 59 uA for both comparators at fast_hot. The PMOS tail gate is now the NAND of CLK and an undecided latch. A first version with two series devices in the tail left a charge on the tail node that depended on the last decision, which gave 1 mV of hysteresis.
 
 Comparator offset from the sinks
-   A mismatch run gives 58 mV of offset sigma, because the clocked sinks are driven to the full supply and carry far more current than the input pairs. In a scratch comparator, 2 um2 input pairs gave 3 to 6 mV, but their kick on the 0.33 pF plates reached 30 mV, decisions took 2.5 ns at slow_cold and the quantizer drew 122 uA at typical. This is still open.
+   A mismatch run gave 58 mV of offset sigma, because the clocked sinks on the drain nodes were driven to the full supply and carried far more current than the input pairs. In a scratch comparator, 2 um2 input pairs gave 3 to 6 mV, but their kick on the 0.33 pF plates reached 30 mV, decisions took 2.5 ns at slow_cold and the quantizer drew 122 uA at typical. The PMOS pair now charges two nodes of its own from ground, and each of them drives a pulldown on the opposite drain node, so no unsigned current reaches the drain nodes. With a 2 um2 NMOS pair the offset sigma is 3.8 mV over 16 samples, nearly all of it from that pair.
+
+Short latch devices raised the offset
+   Latch NMOS of 0.8 by 0.13 um, tried to save current, raised the offset from 3.8 to 5.5 mV through their length mismatch and slowed the decisions. They stay 1.2 by 0.25 um.
+
+Large input pair tilted the thresholds
+   The 2 um2 pair kicks the floating plates hardest at high common mode, which put code 7 11 mV low and code 0 3 mV high at fast_hot. The attenuation capacitors were made smaller to raise the step by 1.5 mV and the offset capacitors were retrimmed, which leaves 5.9 to 7.8 mV.
+
+Kick-cancelling dummies failed
+   Dummy NMOS on each input, with source and drain on CLK, loaded the plates, cut the step to 78.8 mV and moved the thresholds 35 mV down. They were dropped.
+
+Tail stop on the NMOS side cost current
+   A series tail device gated by the undecided node was to stop the losing drain node. Its gate drive cost 2 uA more than it saved for each comparator and slowed the decisions. The NAND still stops the PMOS tail and resets the pulldown drives after a decision, which keeps fast_hot within 80 uA.
+
+Calibration sample unsettled
+   The held plates sat -7.0 to +6.2 mV from V2, because the 0.34 ns sample window was far shorter than the switch's time constant of about 2 ns when cold, and the kick added about -3 mV. The window now spans the whole low clock phase and closes a few gate delays after the rising edge, and the dummy switch is 0.8 um wide. The held sample is within 0.3 mV at every corner and every calibration read is right.
+
+Slow decisions where neither input pair is strong
+   Near 0.46 V at ss and -40 C the NMOS pair is below threshold and the pulldown drives rise slowly. The decision at the lower threshold of code 3 takes 1.09 ns there, against 0.86 ns with the old sinks. Weak clocked sinks of 0.15 by 1.5 um give 0.93 ns, but raise the offset to 4.6 mV and the current at fast_hot to 79.9 uA, so they were not taken.
 
 Feedback DAC and bridge
 -----------------------

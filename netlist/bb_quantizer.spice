@@ -5,8 +5,9 @@
 * Both top plates are refreshed to VCM after every falling clock edge, with the
 * comparators in precharge, so that the refresh and the decision see the same
 * comparator charge. RST holds the plates at VCM. While CAL is high the plates
-* are refreshed from IN instead, with the bits neutral, and HOLD keeps the
-* last sample.
+* follow IN instead, with the bits neutral, through the whole low clock phase
+* until a few gate delays after the rising edge, which settles them when cold.
+* HOLD keeps the last sample.
 xdac VDDD VSS VQP VQN VCM IN CLK RST CAL HOLD Y2 Y1 Y0 threshold_high threshold_low bb_capdac
 
 * HI when IN is above the upper threshold, LO when IN is below the lower one

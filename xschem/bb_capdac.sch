@@ -246,304 +246,292 @@ C {lab_pin.sym} 1220 1560 0 0 {name=l160 sig_type=std_logic lab=VDDD}
 T {minimum size logic} 1140 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MSNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1530 0 0 {name=l161 sig_type=std_logic lab=sample_window}
-C {lab_pin.sym} 1580 1560 0 0 {name=l162 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 1580 1560 0 0 {name=l162 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1620 1590 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1560 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {refresh window from in} 1540 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1560 0 0 {name=MSNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sample through the low clock phase} 1540 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1560 0 0 {name=MSNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1530 0 0 {name=l165 sig_type=std_logic lab=sample_window}
-C {lab_pin.sym} 1980 1560 0 0 {name=l166 sig_type=std_logic lab=delay4_bar}
+C {lab_pin.sym} 1980 1560 0 0 {name=l166 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 2020 1590 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1560 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {refresh window from in} 1940 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MSNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold stops the refresh} 1940 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MSND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l169 sig_type=std_logic lab=sample_window}
-C {lab_pin.sym} -20 1820 0 0 {name=l170 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} -20 1820 0 0 {name=l170 sig_type=std_logic lab=cal_bar}
 C {lab_pin.sym} 20 1850 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1820 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {hold stops the refresh} -60 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1820 0 0 {name=MSND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1790 0 0 {name=l173 sig_type=std_logic lab=sample_window}
-C {lab_pin.sym} 380 1820 0 0 {name=l174 sig_type=std_logic lab=cal_bar}
-C {lab_pin.sym} 420 1850 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1820 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {only while cal} 340 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1820 0 0 {name=MSPA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1850 0 0 {name=l177 sig_type=std_logic lab=ms_stack1}
-C {lab_pin.sym} 780 1820 0 0 {name=l178 sig_type=std_logic lab=delay2}
-C {lab_pin.sym} 820 1790 0 0 {name=l179 sig_type=std_logic lab=VDDD}
+T {only while cal} -60 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1820 0 0 {name=MSPA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1850 0 0 {name=l173 sig_type=std_logic lab=ms_stack1}
+C {lab_pin.sym} 380 1820 0 0 {name=l174 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 420 1790 0 0 {name=l175 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 420 1820 0 0 {name=l176 sig_type=std_logic lab=VDDD}
+T {three in series, wide} 340 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1820 0 0 {name=MSPC l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1850 0 0 {name=l177 sig_type=std_logic lab=ms_stack3}
+C {lab_pin.sym} 780 1820 0 0 {name=l178 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 820 1790 0 0 {name=l179 sig_type=std_logic lab=ms_stack1}
 C {lab_pin.sym} 820 1820 0 0 {name=l180 sig_type=std_logic lab=VDDD}
-T {four in series, wide} 740 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1820 0 0 {name=MSPB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1850 0 0 {name=l181 sig_type=std_logic lab=ms_stack2}
-C {lab_pin.sym} 1180 1820 0 0 {name=l182 sig_type=std_logic lab=delay4_bar}
-C {lab_pin.sym} 1220 1790 0 0 {name=l183 sig_type=std_logic lab=ms_stack1}
+T {three in series, wide} 740 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1820 0 0 {name=MSPD l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1850 0 0 {name=l181 sig_type=std_logic lab=sample_window}
+C {lab_pin.sym} 1180 1820 0 0 {name=l182 sig_type=std_logic lab=cal_bar}
+C {lab_pin.sym} 1220 1790 0 0 {name=l183 sig_type=std_logic lab=ms_stack3}
 C {lab_pin.sym} 1220 1820 0 0 {name=l184 sig_type=std_logic lab=VDDD}
-T {four in series, wide} 1140 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=MSPC l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1850 0 0 {name=l185 sig_type=std_logic lab=ms_stack3}
-C {lab_pin.sym} 1580 1820 0 0 {name=l186 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1620 1790 0 0 {name=l187 sig_type=std_logic lab=ms_stack2}
-C {lab_pin.sym} 1620 1820 0 0 {name=l188 sig_type=std_logic lab=VDDD}
-T {four in series, wide} 1540 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1820 0 0 {name=MSPD l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1850 0 0 {name=l189 sig_type=std_logic lab=sample_window}
-C {lab_pin.sym} 1980 1820 0 0 {name=l190 sig_type=std_logic lab=cal_bar}
-C {lab_pin.sym} 2020 1790 0 0 {name=l191 sig_type=std_logic lab=ms_stack3}
+T {three in series, wide} 1140 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1820 0 0 {name=MSBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1790 0 0 {name=l185 sig_type=std_logic lab=sample_bar}
+C {lab_pin.sym} 1580 1820 0 0 {name=l186 sig_type=std_logic lab=sample_window}
+C {lab_pin.sym} 1620 1850 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1820 0 0 {name=l188 sig_type=std_logic lab=VSS}
+T {minimum size logic} 1540 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1820 0 0 {name=MSBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1850 0 0 {name=l189 sig_type=std_logic lab=sample_bar}
+C {lab_pin.sym} 1980 1820 0 0 {name=l190 sig_type=std_logic lab=sample_window}
+C {lab_pin.sym} 2020 1790 0 0 {name=l191 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2020 1820 0 0 {name=l192 sig_type=std_logic lab=VDDD}
-T {four in series, wide} 1940 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MSBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l193 sig_type=std_logic lab=sample_bar}
-C {lab_pin.sym} -20 2080 0 0 {name=l194 sig_type=std_logic lab=sample_window}
+T {minimum size logic} 1940 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MSIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l193 sig_type=std_logic lab=sample}
+C {lab_pin.sym} -20 2080 0 0 {name=l194 sig_type=std_logic lab=sample_bar}
 C {lab_pin.sym} 20 2110 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2080 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {minimum size logic} -60 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2080 0 0 {name=MSBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2110 0 0 {name=l197 sig_type=std_logic lab=sample_bar}
-C {lab_pin.sym} 380 2080 0 0 {name=l198 sig_type=std_logic lab=sample_window}
+T {drives both sample switches} -60 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2080 0 0 {name=MSIP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2110 0 0 {name=l197 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 380 2080 0 0 {name=l198 sig_type=std_logic lab=sample_bar}
 C {lab_pin.sym} 420 2050 0 0 {name=l199 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 420 2080 0 0 {name=l200 sig_type=std_logic lab=VDDD}
-T {minimum size logic} 340 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2080 0 0 {name=MSIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2050 0 0 {name=l201 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 780 2080 0 0 {name=l202 sig_type=std_logic lab=sample_bar}
+T {drives both sample switches} 340 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2080 0 0 {name=MG0NA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2050 0 0 {name=l201 sig_type=std_logic lab=code0_n}
+C {lab_pin.sym} 780 2080 0 0 {name=l202 sig_type=std_logic lab=Y0}
 C {lab_pin.sym} 820 2110 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2080 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {drives both sample switches} 740 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2080 0 0 {name=MSIP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2110 0 0 {name=l205 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 1180 2080 0 0 {name=l206 sig_type=std_logic lab=sample_bar}
-C {lab_pin.sym} 1220 2050 0 0 {name=l207 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1220 2080 0 0 {name=l208 sig_type=std_logic lab=VDDD}
-T {drives both sample switches} 1140 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=MG0NA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2050 0 0 {name=l209 sig_type=std_logic lab=code0_n}
+T {bit high during refresh} 740 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2080 0 0 {name=MG0NB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2050 0 0 {name=l205 sig_type=std_logic lab=code0_n}
+C {lab_pin.sym} 1180 2080 0 0 {name=l206 sig_type=std_logic lab=force}
+C {lab_pin.sym} 1220 2110 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2080 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {bit high during refresh} 1140 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2080 0 0 {name=MG0PA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2110 0 0 {name=l209 sig_type=std_logic lab=mg0_stack}
 C {lab_pin.sym} 1580 2080 0 0 {name=l210 sig_type=std_logic lab=Y0}
-C {lab_pin.sym} 1620 2110 0 0 {name=l211 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 2080 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2050 0 0 {name=l211 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1620 2080 0 0 {name=l212 sig_type=std_logic lab=VDDD}
 T {bit high during refresh} 1540 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2080 0 0 {name=MG0NB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2050 0 0 {name=l213 sig_type=std_logic lab=code0_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2080 0 0 {name=MG0PB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2110 0 0 {name=l213 sig_type=std_logic lab=code0_n}
 C {lab_pin.sym} 1980 2080 0 0 {name=l214 sig_type=std_logic lab=force}
-C {lab_pin.sym} 2020 2110 0 0 {name=l215 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 2080 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 2050 0 0 {name=l215 sig_type=std_logic lab=mg0_stack}
+C {lab_pin.sym} 2020 2080 0 0 {name=l216 sig_type=std_logic lab=VDDD}
 T {bit high during refresh} 1940 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MG0PA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 0 {name=l217 sig_type=std_logic lab=mg0_stack}
-C {lab_pin.sym} -20 2340 0 0 {name=l218 sig_type=std_logic lab=Y0}
-C {lab_pin.sym} 20 2310 0 0 {name=l219 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 20 2340 0 0 {name=l220 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MG1NA l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 0 {name=l217 sig_type=std_logic lab=code1_n}
+C {lab_pin.sym} -20 2340 0 0 {name=l218 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 20 2370 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2340 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {bit high during refresh} -60 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2340 0 0 {name=MG0PB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l221 sig_type=std_logic lab=code0_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2340 0 0 {name=MG1NB l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2310 0 0 {name=l221 sig_type=std_logic lab=code1_n}
 C {lab_pin.sym} 380 2340 0 0 {name=l222 sig_type=std_logic lab=force}
-C {lab_pin.sym} 420 2310 0 0 {name=l223 sig_type=std_logic lab=mg0_stack}
-C {lab_pin.sym} 420 2340 0 0 {name=l224 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 420 2370 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2340 0 0 {name=l224 sig_type=std_logic lab=VSS}
 T {bit high during refresh} 340 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2340 0 0 {name=MG1NA l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2310 0 0 {name=l225 sig_type=std_logic lab=code1_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2340 0 0 {name=MG1PA l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 0 {name=l225 sig_type=std_logic lab=mg1_stack}
 C {lab_pin.sym} 780 2340 0 0 {name=l226 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 820 2370 0 0 {name=l227 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2340 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2310 0 0 {name=l227 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 820 2340 0 0 {name=l228 sig_type=std_logic lab=VDDD}
 T {bit high during refresh} 740 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=MG1NB l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2310 0 0 {name=l229 sig_type=std_logic lab=code1_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2340 0 0 {name=MG1PB l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l229 sig_type=std_logic lab=code1_n}
 C {lab_pin.sym} 1180 2340 0 0 {name=l230 sig_type=std_logic lab=force}
-C {lab_pin.sym} 1220 2370 0 0 {name=l231 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 2340 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2310 0 0 {name=l231 sig_type=std_logic lab=mg1_stack}
+C {lab_pin.sym} 1220 2340 0 0 {name=l232 sig_type=std_logic lab=VDDD}
 T {bit high during refresh} 1140 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2340 0 0 {name=MG1PA l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 0 {name=l233 sig_type=std_logic lab=mg1_stack}
-C {lab_pin.sym} 1580 2340 0 0 {name=l234 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 1620 2310 0 0 {name=l235 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1620 2340 0 0 {name=l236 sig_type=std_logic lab=VDDD}
-T {bit high during refresh} 1540 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2340 0 0 {name=MG1PB l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2370 0 0 {name=l237 sig_type=std_logic lab=code1_n}
-C {lab_pin.sym} 1980 2340 0 0 {name=l238 sig_type=std_logic lab=force}
-C {lab_pin.sym} 2020 2310 0 0 {name=l239 sig_type=std_logic lab=mg1_stack}
-C {lab_pin.sym} 2020 2340 0 0 {name=l240 sig_type=std_logic lab=VDDD}
-T {bit high during refresh} 1940 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MG2NA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 0 {name=l241 sig_type=std_logic lab=code2_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=MG2NA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2310 0 0 {name=l233 sig_type=std_logic lab=code2_n}
+C {lab_pin.sym} 1580 2340 0 0 {name=l234 sig_type=std_logic lab=Y2}
+C {lab_pin.sym} 1620 2370 0 0 {name=l235 sig_type=std_logic lab=mg2_stack}
+C {lab_pin.sym} 1620 2340 0 0 {name=l236 sig_type=std_logic lab=VSS}
+T {bit low during refresh} 1540 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2340 0 0 {name=MG2NB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2310 0 0 {name=l237 sig_type=std_logic lab=mg2_stack}
+C {lab_pin.sym} 1980 2340 0 0 {name=l238 sig_type=std_logic lab=force_bar}
+C {lab_pin.sym} 2020 2370 0 0 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 2340 0 0 {name=l240 sig_type=std_logic lab=VSS}
+T {bit low during refresh} 1940 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MG2PA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 0 {name=l241 sig_type=std_logic lab=code2_n}
 C {lab_pin.sym} -20 2600 0 0 {name=l242 sig_type=std_logic lab=Y2}
-C {lab_pin.sym} 20 2630 0 0 {name=l243 sig_type=std_logic lab=mg2_stack}
-C {lab_pin.sym} 20 2600 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2570 0 0 {name=l243 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 20 2600 0 0 {name=l244 sig_type=std_logic lab=VDDD}
 T {bit low during refresh} -60 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=MG2NB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2570 0 0 {name=l245 sig_type=std_logic lab=mg2_stack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2600 0 0 {name=MG2PB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2630 0 0 {name=l245 sig_type=std_logic lab=code2_n}
 C {lab_pin.sym} 380 2600 0 0 {name=l246 sig_type=std_logic lab=force_bar}
-C {lab_pin.sym} 420 2630 0 0 {name=l247 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2600 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2570 0 0 {name=l247 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 420 2600 0 0 {name=l248 sig_type=std_logic lab=VDDD}
 T {bit low during refresh} 340 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MG2PA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2630 0 0 {name=l249 sig_type=std_logic lab=code2_n}
-C {lab_pin.sym} 780 2600 0 0 {name=l250 sig_type=std_logic lab=Y2}
-C {lab_pin.sym} 820 2570 0 0 {name=l251 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 820 2600 0 0 {name=l252 sig_type=std_logic lab=VDDD}
-T {bit low during refresh} 740 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MG2PB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2630 0 0 {name=l253 sig_type=std_logic lab=code2_n}
-C {lab_pin.sym} 1180 2600 0 0 {name=l254 sig_type=std_logic lab=force_bar}
-C {lab_pin.sym} 1220 2570 0 0 {name=l255 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1220 2600 0 0 {name=l256 sig_type=std_logic lab=VDDD}
-T {bit low during refresh} 1140 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=MB0N l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2570 0 0 {name=l257 sig_type=std_logic lab=bottom0}
-C {lab_pin.sym} 1580 2600 0 0 {name=l258 sig_type=std_logic lab=code0_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=MB0N l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 0 {name=l249 sig_type=std_logic lab=bottom0}
+C {lab_pin.sym} 780 2600 0 0 {name=l250 sig_type=std_logic lab=code0_n}
+C {lab_pin.sym} 820 2630 0 0 {name=l251 sig_type=std_logic lab=VQN}
+C {lab_pin.sym} 820 2600 0 0 {name=l252 sig_type=std_logic lab=VSS}
+T {one unit per side in 0.2 ns} 740 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MB0P l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2630 0 0 {name=l253 sig_type=std_logic lab=bottom0}
+C {lab_pin.sym} 1180 2600 0 0 {name=l254 sig_type=std_logic lab=code0_n}
+C {lab_pin.sym} 1220 2570 0 0 {name=l255 sig_type=std_logic lab=VQP}
+C {lab_pin.sym} 1220 2600 0 0 {name=l256 sig_type=std_logic lab=VQP}
+T {one unit per side in 0.2 ns} 1140 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=MB1N l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2570 0 0 {name=l257 sig_type=std_logic lab=bottom1}
+C {lab_pin.sym} 1580 2600 0 0 {name=l258 sig_type=std_logic lab=code1_n}
 C {lab_pin.sym} 1620 2630 0 0 {name=l259 sig_type=std_logic lab=VQN}
 C {lab_pin.sym} 1620 2600 0 0 {name=l260 sig_type=std_logic lab=VSS}
-T {one unit per side in 0.2 ns} 1540 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2600 0 0 {name=MB0P l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2630 0 0 {name=l261 sig_type=std_logic lab=bottom0}
-C {lab_pin.sym} 1980 2600 0 0 {name=l262 sig_type=std_logic lab=code0_n}
+T {two units per side in 0.2 ns} 1540 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2600 0 0 {name=MB1P l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2630 0 0 {name=l261 sig_type=std_logic lab=bottom1}
+C {lab_pin.sym} 1980 2600 0 0 {name=l262 sig_type=std_logic lab=code1_n}
 C {lab_pin.sym} 2020 2570 0 0 {name=l263 sig_type=std_logic lab=VQP}
 C {lab_pin.sym} 2020 2600 0 0 {name=l264 sig_type=std_logic lab=VQP}
-T {one unit per side in 0.2 ns} 1940 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MB1N l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2830 0 0 {name=l265 sig_type=std_logic lab=bottom1}
-C {lab_pin.sym} -20 2860 0 0 {name=l266 sig_type=std_logic lab=code1_n}
+T {two units per side in 0.2 ns} 1940 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MB2N l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l265 sig_type=std_logic lab=bottom2}
+C {lab_pin.sym} -20 2860 0 0 {name=l266 sig_type=std_logic lab=code2_n}
 C {lab_pin.sym} 20 2890 0 0 {name=l267 sig_type=std_logic lab=VQN}
 C {lab_pin.sym} 20 2860 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {two units per side in 0.2 ns} -60 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2860 0 0 {name=MB1P l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2890 0 0 {name=l269 sig_type=std_logic lab=bottom1}
-C {lab_pin.sym} 380 2860 0 0 {name=l270 sig_type=std_logic lab=code1_n}
+T {four units per side in 0.2 ns} -60 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2860 0 0 {name=MB2P l=0.13u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2890 0 0 {name=l269 sig_type=std_logic lab=bottom2}
+C {lab_pin.sym} 380 2860 0 0 {name=l270 sig_type=std_logic lab=code2_n}
 C {lab_pin.sym} 420 2830 0 0 {name=l271 sig_type=std_logic lab=VQP}
 C {lab_pin.sym} 420 2860 0 0 {name=l272 sig_type=std_logic lab=VQP}
-T {two units per side in 0.2 ns} 340 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2860 0 0 {name=MB2N l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2830 0 0 {name=l273 sig_type=std_logic lab=bottom2}
-C {lab_pin.sym} 780 2860 0 0 {name=l274 sig_type=std_logic lab=code2_n}
+T {four units per side in 0.2 ns} 340 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2860 0 0 {name=MBHN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2830 0 0 {name=l273 sig_type=std_logic lab=bottom_half}
+C {lab_pin.sym} 780 2860 0 0 {name=l274 sig_type=std_logic lab=force_bar}
 C {lab_pin.sym} 820 2890 0 0 {name=l275 sig_type=std_logic lab=VQN}
 C {lab_pin.sym} 820 2860 0 0 {name=l276 sig_type=std_logic lab=VSS}
-T {four units per side in 0.2 ns} 740 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2860 0 0 {name=MB2P l=0.13u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2890 0 0 {name=l277 sig_type=std_logic lab=bottom2}
-C {lab_pin.sym} 1180 2860 0 0 {name=l278 sig_type=std_logic lab=code2_n}
+T {high in refresh, low in compare} 740 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2860 0 0 {name=MBHP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2890 0 0 {name=l277 sig_type=std_logic lab=bottom_half}
+C {lab_pin.sym} 1180 2860 0 0 {name=l278 sig_type=std_logic lab=force_bar}
 C {lab_pin.sym} 1220 2830 0 0 {name=l279 sig_type=std_logic lab=VQP}
 C {lab_pin.sym} 1220 2860 0 0 {name=l280 sig_type=std_logic lab=VQP}
-T {four units per side in 0.2 ns} 1140 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MBHN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2830 0 0 {name=l281 sig_type=std_logic lab=bottom_half}
-C {lab_pin.sym} 1580 2860 0 0 {name=l282 sig_type=std_logic lab=force_bar}
+T {high in refresh, low in compare} 1140 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MBON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2830 0 0 {name=l281 sig_type=std_logic lab=bottom_offset}
+C {lab_pin.sym} 1580 2860 0 0 {name=l282 sig_type=std_logic lab=force}
 C {lab_pin.sym} 1620 2890 0 0 {name=l283 sig_type=std_logic lab=VQN}
 C {lab_pin.sym} 1620 2860 0 0 {name=l284 sig_type=std_logic lab=VSS}
-T {high in refresh, low in compare} 1540 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2860 0 0 {name=MBHP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2890 0 0 {name=l285 sig_type=std_logic lab=bottom_half}
-C {lab_pin.sym} 1980 2860 0 0 {name=l286 sig_type=std_logic lab=force_bar}
+T {low in refresh, high in compare} 1540 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2860 0 0 {name=MBOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2890 0 0 {name=l285 sig_type=std_logic lab=bottom_offset}
+C {lab_pin.sym} 1980 2860 0 0 {name=l286 sig_type=std_logic lab=force}
 C {lab_pin.sym} 2020 2830 0 0 {name=l287 sig_type=std_logic lab=VQP}
 C {lab_pin.sym} 2020 2860 0 0 {name=l288 sig_type=std_logic lab=VQP}
-T {high in refresh, low in compare} 1940 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MBON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3090 0 0 {name=l289 sig_type=std_logic lab=bottom_offset}
-C {lab_pin.sym} -20 3120 0 0 {name=l290 sig_type=std_logic lab=force}
-C {lab_pin.sym} 20 3150 0 0 {name=l291 sig_type=std_logic lab=VQN}
+T {low in refresh, high in compare} 1940 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MSH l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l289 sig_type=std_logic lab=THI}
+C {lab_pin.sym} -20 3120 0 0 {name=l290 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 20 3150 0 0 {name=l291 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 3120 0 0 {name=l292 sig_type=std_logic lab=VSS}
-T {low in refresh, high in compare} -60 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3120 0 0 {name=MBOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 3150 0 0 {name=l293 sig_type=std_logic lab=bottom_offset}
-C {lab_pin.sym} 380 3120 0 0 {name=l294 sig_type=std_logic lab=force}
-C {lab_pin.sym} 420 3090 0 0 {name=l295 sig_type=std_logic lab=VQP}
-C {lab_pin.sym} 420 3120 0 0 {name=l296 sig_type=std_logic lab=VQP}
-T {low in refresh, high in compare} 340 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3120 0 0 {name=MSH l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {l of 0.3 um conducts best when cold} -60 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3120 0 0 {name=MSHD l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3090 0 0 {name=l293 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 380 3120 0 0 {name=l294 sig_type=std_logic lab=zero_bar}
+C {lab_pin.sym} 420 3150 0 0 {name=l295 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 420 3120 0 0 {name=l296 sig_type=std_logic lab=VSS}
+T {dummy over half size centres the thresholds} 340 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3120 0 0 {name=MSHS l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 3090 0 0 {name=l297 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 780 3120 0 0 {name=l298 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 820 3150 0 0 {name=l299 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 780 3120 0 0 {name=l298 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 820 3150 0 0 {name=l299 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 3120 0 0 {name=l300 sig_type=std_logic lab=VSS}
-T {l of 0.3 um conducts best when cold} 740 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3120 0 0 {name=MSHD l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as the vcm switch} 740 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3120 0 0 {name=MSHSD l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3090 0 0 {name=l301 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 1180 3120 0 0 {name=l302 sig_type=std_logic lab=zero_bar}
+C {lab_pin.sym} 1180 3120 0 0 {name=l302 sig_type=std_logic lab=sample_bar}
 C {lab_pin.sym} 1220 3150 0 0 {name=l303 sig_type=std_logic lab=THI}
 C {lab_pin.sym} 1220 3120 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {dummy over half size centres the thresholds} 1140 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3120 0 0 {name=MSHS l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3090 0 0 {name=l305 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 1580 3120 0 0 {name=l306 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 1620 3150 0 0 {name=l307 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1620 3120 0 0 {name=l308 sig_type=std_logic lab=VSS}
-T {same as the vcm switch} 1540 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3120 0 0 {name=MSHSD l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3090 0 0 {name=l309 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 1980 3120 0 0 {name=l310 sig_type=std_logic lab=sample_bar}
-C {lab_pin.sym} 2020 3150 0 0 {name=l311 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 2020 3120 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {quarter size dummy absorbs injection} 1940 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3380 0 0 {name=CH0 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3350 0 0 {name=l313 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 0 3410 0 0 {name=l314 sig_type=std_logic lab=bottom0}
-T {unit 40 ff, y0} -60 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 3380 0 0 {name=CH1 model=cap_cmim w=5.1u l=5.1u m=2 spiceprefix=X}
-C {lab_pin.sym} 400 3350 0 0 {name=l315 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 400 3410 0 0 {name=l316 sig_type=std_logic lab=bottom1}
-T {two units, y1} 340 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 3380 0 0 {name=CH2 model=cap_cmim w=5.1u l=5.1u m=4 spiceprefix=X}
-C {lab_pin.sym} 800 3350 0 0 {name=l317 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 800 3410 0 0 {name=l318 sig_type=std_logic lab=bottom2}
-T {four units, y2} 740 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3380 0 0 {name=CHH model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3350 0 0 {name=l319 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 1200 3410 0 0 {name=l320 sig_type=std_logic lab=bottom_half}
-T {half unit centres the code at 3.5} 1140 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 3380 0 0 {name=CHO model=cap_cmim w=3.35u l=3.35u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 3350 0 0 {name=l321 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 1600 3410 0 0 {name=l322 sig_type=std_logic lab=bottom_offset}
-T {0.435 unit gives dq/2} 1540 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 3380 0 0 {name=CHA model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 3350 0 0 {name=l323 sig_type=std_logic lab=THI}
-C {lab_pin.sym} 2000 3410 0 0 {name=l324 sig_type=std_logic lab=VSS}
-T {sets the step from the reference span} 1940 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=MSL l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy of a third absorbs injection} 1140 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3120 0 0 {name=CH0 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3090 0 0 {name=l305 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 1600 3150 0 0 {name=l306 sig_type=std_logic lab=bottom0}
+T {unit 40 ff, y0} 1540 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 3120 0 0 {name=CH1 model=cap_cmim w=5.1u l=5.1u m=2 spiceprefix=X}
+C {lab_pin.sym} 2000 3090 0 0 {name=l307 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 2000 3150 0 0 {name=l308 sig_type=std_logic lab=bottom1}
+T {two units, y1} 1940 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3380 0 0 {name=CH2 model=cap_cmim w=5.1u l=5.1u m=4 spiceprefix=X}
+C {lab_pin.sym} 0 3350 0 0 {name=l309 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 0 3410 0 0 {name=l310 sig_type=std_logic lab=bottom2}
+T {four units, y2} -60 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 3380 0 0 {name=CHH model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 3350 0 0 {name=l311 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 400 3410 0 0 {name=l312 sig_type=std_logic lab=bottom_half}
+T {half unit centres the code at 3.5} 340 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 3380 0 0 {name=CHO model=cap_cmim w=3.51u l=3.51u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 3350 0 0 {name=l313 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 800 3410 0 0 {name=l314 sig_type=std_logic lab=bottom_offset}
+T {dq/2 with the comparator kick} 740 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3380 0 0 {name=CHA model=cap_cmim w=4.56u l=4.56u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3350 0 0 {name=l315 sig_type=std_logic lab=THI}
+C {lab_pin.sym} 1200 3410 0 0 {name=l316 sig_type=std_logic lab=VSS}
+T {sets the step from the reference span} 1140 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3380 0 0 {name=MSL l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3350 0 0 {name=l317 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 1580 3380 0 0 {name=l318 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1620 3410 0 0 {name=l319 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1620 3380 0 0 {name=l320 sig_type=std_logic lab=VSS}
+T {l of 0.3 um conducts best when cold} 1540 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3380 0 0 {name=MSLD l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3350 0 0 {name=l321 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 1980 3380 0 0 {name=l322 sig_type=std_logic lab=zero_bar}
+C {lab_pin.sym} 2020 3410 0 0 {name=l323 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 2020 3380 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {dummy over half size centres the thresholds} 1940 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=MSLS l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l325 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} -20 3640 0 0 {name=l326 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 20 3670 0 0 {name=l327 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -20 3640 0 0 {name=l326 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 20 3670 0 0 {name=l327 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 3640 0 0 {name=l328 sig_type=std_logic lab=VSS}
-T {l of 0.3 um conducts best when cold} -60 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3640 0 0 {name=MSLD l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as the vcm switch} -60 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3640 0 0 {name=MSLSD l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3610 0 0 {name=l329 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 380 3640 0 0 {name=l330 sig_type=std_logic lab=zero_bar}
+C {lab_pin.sym} 380 3640 0 0 {name=l330 sig_type=std_logic lab=sample_bar}
 C {lab_pin.sym} 420 3670 0 0 {name=l331 sig_type=std_logic lab=TLO}
 C {lab_pin.sym} 420 3640 0 0 {name=l332 sig_type=std_logic lab=VSS}
-T {dummy over half size centres the thresholds} 340 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3640 0 0 {name=MSLS l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3610 0 0 {name=l333 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 780 3640 0 0 {name=l334 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 820 3670 0 0 {name=l335 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 820 3640 0 0 {name=l336 sig_type=std_logic lab=VSS}
-T {same as the vcm switch} 740 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3640 0 0 {name=MSLSD l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3610 0 0 {name=l337 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 1180 3640 0 0 {name=l338 sig_type=std_logic lab=sample_bar}
-C {lab_pin.sym} 1220 3670 0 0 {name=l339 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 1220 3640 0 0 {name=l340 sig_type=std_logic lab=VSS}
-T {quarter size dummy absorbs injection} 1140 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 3640 0 0 {name=CL0 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 3610 0 0 {name=l341 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 1600 3670 0 0 {name=l342 sig_type=std_logic lab=bottom0}
-T {unit 40 ff, y0} 1540 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 3640 0 0 {name=CL1 model=cap_cmim w=5.1u l=5.1u m=2 spiceprefix=X}
-C {lab_pin.sym} 2000 3610 0 0 {name=l343 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 2000 3670 0 0 {name=l344 sig_type=std_logic lab=bottom1}
-T {two units, y1} 1940 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CL2 model=cap_cmim w=5.1u l=5.1u m=4 spiceprefix=X}
-C {lab_pin.sym} 0 3870 0 0 {name=l345 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 0 3930 0 0 {name=l346 sig_type=std_logic lab=bottom2}
-T {four units, y2} -60 3950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 3900 0 0 {name=CLH model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 3870 0 0 {name=l347 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 400 3930 0 0 {name=l348 sig_type=std_logic lab=bottom_half}
-T {half unit centres the code at 3.5} 340 3950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 3900 0 0 {name=CLO model=cap_cmim w=3.35u l=3.35u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 3870 0 0 {name=l349 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 800 3930 0 0 {name=l350 sig_type=std_logic lab=bottom_half}
-T {0.435 unit gives dq/2} 740 3950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3900 0 0 {name=CLA model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3870 0 0 {name=l351 sig_type=std_logic lab=TLO}
-C {lab_pin.sym} 1200 3930 0 0 {name=l352 sig_type=std_logic lab=VSS}
-T {sets the step from the reference span} 1140 3950 0 0 0.2 0.2 {}
+T {dummy of a third absorbs injection} 340 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 3640 0 0 {name=CL0 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 3610 0 0 {name=l333 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 800 3670 0 0 {name=l334 sig_type=std_logic lab=bottom0}
+T {unit 40 ff, y0} 740 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3640 0 0 {name=CL1 model=cap_cmim w=5.1u l=5.1u m=2 spiceprefix=X}
+C {lab_pin.sym} 1200 3610 0 0 {name=l335 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 1200 3670 0 0 {name=l336 sig_type=std_logic lab=bottom1}
+T {two units, y1} 1140 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3640 0 0 {name=CL2 model=cap_cmim w=5.1u l=5.1u m=4 spiceprefix=X}
+C {lab_pin.sym} 1600 3610 0 0 {name=l337 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 1600 3670 0 0 {name=l338 sig_type=std_logic lab=bottom2}
+T {four units, y2} 1540 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 3640 0 0 {name=CLH model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3610 0 0 {name=l339 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 2000 3670 0 0 {name=l340 sig_type=std_logic lab=bottom_half}
+T {half unit centres the code at 3.5} 1940 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CLO model=cap_cmim w=3.18u l=3.18u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 0 {name=l341 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 0 3930 0 0 {name=l342 sig_type=std_logic lab=bottom_half}
+T {dq/2 with the comparator kick} -60 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 3900 0 0 {name=CLA model=cap_cmim w=4.56u l=4.56u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 3870 0 0 {name=l343 sig_type=std_logic lab=TLO}
+C {lab_pin.sym} 400 3930 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {sets the step from the reference span} 340 3950 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=VDDD}
 C {iopin.sym} 120 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 240 -300 0 0 {name=p3 lab=VQP}
