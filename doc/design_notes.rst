@@ -55,13 +55,19 @@ Feedback switches forward-biased into VCM
    The PMOS feedback switches had their wells on VCM while parked sections tied their drains to OUT, so their junctions were forward-biased by up to 0.4 V at full scale. This was a stiff exponential for the simulator and a leak into VCM on silicon. The wells are on VDDA now, and the gains moved by at most 0.15 dB.
 
 Output far from VCM after start-up
-   After a 1 us supply ramp the output needed 20 us at typical and about 0.5 ms at slow_cold to return to VCM through its weak-inversion DC path. RST now pulls the DC path's gates to the rails, which brings V2 within 0.02 mV of VCM at typical and 18 mV at slow_cold by the end of reset.
+   After a 1 us supply ramp the output needed 20 us at typical and about 0.5 ms at slow_cold to return to VCM through its weak-inversion DC path. A first reset pulled the DC path's gates to the rails, which left V2 18 to 21 mV from VCM at slow_cold 1.5 us after the ramp at 6 dB, because those gates can reach only VDDA/2 from their channel at 1.08 V and the replica diodes clamp them, so the path stayed near 3 Mohm. Reset now closes a complementary switch from OUT to X, and V2 is within 0.51 mV of VCM at the end of reset at every corner (stage2_reset).
+
+Rail-pulled DC-path gates loaded VCM
+   Forcing the DC path's gates towards the rails turned the replica diodes on and drew 7.7 uA from VCM. At the release the gate charge of the long DC-path devices stepped V2 by -11 mV at 6 dB and -30 mV at 24 dB. The gates now stay on their replicas, so VCM carries no reset current and the step is -1.4 and -6.5 mV.
+
+Reset loop oscillated at 24 dB
+   With OUT shorted to X the amplifier runs at unity feedback, and CC alone could not hold it at 24 dB. RST switches CCX in as well, and the reset loop settles within about 100 ns at every corner checked. A three-input park gate that did the same toggled section 1 at the release and stepped V2 by -56 mV.
 
 Stage-2 benches on the bias core
    With bb_bias in place of an ideal 10 uA the operating point failed at slow_cold at 6 and 12 dB. The decks now give a nodeset near the running state and a 1 Tohm shunt. The bias core gives 6.4 uA there, and the worst phase margin fell to 61 deg.
 
 Node shunt hid a cold phase margin
-   The 1 Tohm shunt that lets the stage-2 operating point converge outweighs the weak-inversion DC path on the summing node at -40 C. At ss, 1.08 V and -40 C with bcs passives it put V2 411 mV above VCM and showed 56.6 deg at 6 dB where the true margin is 53.3 deg. This lies outside the locked corners and is still open.
+   The 1 Tohm shunt that lets the stage-2 operating point converge outweighs the weak-inversion DC path on the summing node at -40 C. At ss, 1.08 V and -40 C with bcs passives it put V2 411 mV above VCM and showed 56.6 deg at 6 dB, where the true margin was 53.3 deg, and 52.3 deg once the reset switch was added. The bcs passives raise the unity-gain frequency while the cold output pole stays low. CCX is 11.5 um square instead of 10 um, which gives 58.6 deg there (1e15 ohm shunt) and at least 66.5 deg at every locked corner and gain.
 
 Quantizer
 ---------

@@ -8,8 +8,10 @@ T {The dc path across the feedback is a pmos and an nmos in series, each in weak
 T {inversion with its gate set by a replica at VCM. It carries about 1 nA at most either way,} -400 -175 0 0 0.3 0.3 {}
 T {so the output swing sees a small symmetric current and leakage on X moves OUT by a few mV.} -400 -150 0 0 0.3 0.3 {}
 T {Idle feedback sections are shorted to OUT, not parked at VCM, so no signal current enters VCM.} -400 -125 0 0 0.3 0.3 {}
-T {RST turns the dc path fully on, as an output at a rail does, so that OUT sits at VCM when reset ends.} -400 -100 0 0 0.3 0.3 {}
-T {The feedback switches have their wells on VDDA, because a parked section holds their drains at OUT.} -400 -75 0 0 0.3 0.3 {}
+T {RST closes a switch from OUT to X, so OUT settles on X, and so on VCM, within a few hundred ns at any corner.} -400 -100 0 0 0.3 0.3 {}
+T {The dc path alone takes microseconds when cold at 1.08 V, because its gates can reach only VDDA/2 from its channel.} -400 -87 0 0 0.3 0.3 {}
+T {CCX is in while RST is high, as the loop closed through the switch oscillates at 24 db on CC alone.} -400 -74 0 0 0.3 0.3 {}
+T {The feedback switches have their wells on VDDA, because a parked section holds their drains at OUT.} -400 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -66,19 +68,19 @@ C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=CC model=cap_cmim w=6.5u l=6.5u m=
 C {lab_pin.sym} 1200 230 0 0 {name=l35 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 1200 290 0 0 {name=l36 sig_type=std_logic lab=OUT}
 T {miller cap alone at 24 db} 1140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=CCX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=CCX model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 0 {name=l37 sig_type=std_logic lab=CZX}
 C {lab_pin.sym} 1600 290 0 0 {name=l38 sig_type=std_logic lab=OUT}
-T {added at 6 to 18 db for margin} 1540 310 0 0 0.2 0.2 {}
+T {added at 6 to 18 db and in reset, sized for margin at ss cold} 1540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MCS l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 0 {name=l39 sig_type=std_logic lab=CZX}
-C {lab_pin.sym} 1980 260 0 0 {name=l40 sig_type=std_logic lab=PARK1}
+C {lab_pin.sym} 1980 260 0 0 {name=l40 sig_type=std_logic lab=CZON}
 C {lab_pin.sym} 2020 290 0 0 {name=l41 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 2020 260 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {on at 6 to 18 db} 1940 310 0 0 0.2 0.2 {}
+T {on at 6 to 18 db and in reset} 1940 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l43 sig_type=std_logic lab=CZX}
-C {lab_pin.sym} -20 520 0 0 {name=l44 sig_type=std_logic lab=ON1}
+C {lab_pin.sym} -20 520 0 0 {name=l44 sig_type=std_logic lab=CZOFF}
 C {lab_pin.sym} 20 550 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 520 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {holds the idle plate at vss} -60 570 0 0 0.2 0.2 {}
@@ -300,18 +302,6 @@ C {lab_pin.sym} 780 2080 0 0 {name=l186 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 820 2050 0 0 {name=l187 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 820 2080 0 0 {name=l188 sig_type=std_logic lab=VDDA}
 T {minimum size logic} 740 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2080 0 0 {name=MRSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2110 0 0 {name=l189 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 1180 2080 0 0 {name=l190 sig_type=std_logic lab=rst_bar}
-C {lab_pin.sym} 1220 2050 0 0 {name=l191 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1220 2080 0 0 {name=l192 sig_type=std_logic lab=VDDA}
-T {reset turns the dc path on} 1140 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=MRSTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2050 0 0 {name=l193 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 1580 2080 0 0 {name=l194 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1620 2110 0 0 {name=l195 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 2080 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {reset turns the dc path on} 1540 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2080 0 0 {name=MNDP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2110 0 0 {name=l197 sig_type=std_logic lab=PARK1}
 C {lab_pin.sym} 1980 2080 0 0 {name=l198 sig_type=std_logic lab=G1}
@@ -396,6 +386,54 @@ C {lab_pin.sym} -20 2860 0 0 {name=l250 sig_type=std_logic lab=PARK3}
 C {lab_pin.sym} 20 2890 0 0 {name=l251 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2860 0 0 {name=l252 sig_type=std_logic lab=VSS}
 T {minimum size logic} -60 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2080 0 0 {name=MRSXP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2110 0 0 {name=l300 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1180 2080 0 0 {name=l301 sig_type=std_logic lab=rst_bar}
+C {lab_pin.sym} 1220 2050 0 0 {name=l302 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1220 2080 0 0 {name=l303 sig_type=std_logic lab=VDDA}
+T {reset switch, well on vdda like ms1} 1140 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=MRSXN l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2050 0 0 {name=l304 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1580 2080 0 0 {name=l305 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1620 2110 0 0 {name=l306 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1620 2080 0 0 {name=l307 sig_type=std_logic lab=VSS}
+T {cancels part of the injection of mrsxp} 1540 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2860 0 0 {name=MCNP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2890 0 0 {name=l308 sig_type=std_logic lab=CZOFF}
+C {lab_pin.sym} 380 2860 0 0 {name=l309 sig_type=std_logic lab=PARK1}
+C {lab_pin.sym} 420 2830 0 0 {name=l310 sig_type=std_logic lab=CZR}
+C {lab_pin.sym} 420 2860 0 0 {name=l311 sig_type=std_logic lab=VDDA}
+T {minimum size logic} 340 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2860 0 0 {name=MCNP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2890 0 0 {name=l312 sig_type=std_logic lab=CZR}
+C {lab_pin.sym} 780 2860 0 0 {name=l313 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 820 2830 0 0 {name=l314 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 820 2860 0 0 {name=l315 sig_type=std_logic lab=VDDA}
+T {minimum size logic} 740 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2860 0 0 {name=MCNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2830 0 0 {name=l316 sig_type=std_logic lab=CZOFF}
+C {lab_pin.sym} 1180 2860 0 0 {name=l317 sig_type=std_logic lab=PARK1}
+C {lab_pin.sym} 1220 2890 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2860 0 0 {name=l319 sig_type=std_logic lab=VSS}
+T {minimum size logic} 1140 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MCNN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2830 0 0 {name=l320 sig_type=std_logic lab=CZOFF}
+C {lab_pin.sym} 1580 2860 0 0 {name=l321 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1620 2890 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2860 0 0 {name=l323 sig_type=std_logic lab=VSS}
+T {minimum size logic} 1540 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2860 0 0 {name=MCIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2890 0 0 {name=l324 sig_type=std_logic lab=CZON}
+C {lab_pin.sym} 1980 2860 0 0 {name=l325 sig_type=std_logic lab=CZOFF}
+C {lab_pin.sym} 2020 2830 0 0 {name=l326 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2020 2860 0 0 {name=l327 sig_type=std_logic lab=VDDA}
+T {minimum size logic} 1940 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MCIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l328 sig_type=std_logic lab=CZON}
+C {lab_pin.sym} -20 3120 0 0 {name=l329 sig_type=std_logic lab=CZOFF}
+C {lab_pin.sym} 20 3150 0 0 {name=l330 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 3120 0 0 {name=l331 sig_type=std_logic lab=VSS}
+T {minimum size logic} -60 3170 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} 120 -300 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 240 -300 0 0 {name=p3 lab=IN}
