@@ -30,6 +30,15 @@ Leaking C_F copy
 Slow tail mirror
    A 160 um by 1 um tail mirror gate slowed VT's follow of a VP step by a third. The mirror is 80 um by 0.5 um now.
 
+Wrong-way dip of VT after a DAC step
+   A one-level DAC step first moved VT the wrong way by up to 1.6 mV for about 5 ns, so V2 rose before it fell and step_sign_first failed at typ and fast_hot. The step moves both TIA inputs in common mode, and the current that this leaves in both cascodes reaches OUT at once through MC2 but through the diode mirror only after its pole. The follower that sets the cascode gate from INP and a slow tail replica made that current larger and longer, and the extracted load on the mirror made it worse (-1.6 mV against -0.45 mV on the schematic). Low-passing the tail replica made the dip deeper (-2.9 mV). The replica is now two fifths of the PMOS inputs, the mirror is 2.5 by 1 um, and a 200 kohm rhigh holds the follower's gate back by a few ns. VT now rises from the first nanosecond at every corner. A 3 by 1 um mirror made the balance operating point fail at slow_cold.
+
+Step sign at slow_cold set outside the TIA
+   At slow_cold VP moves 2.3 ns after the clock edge and first dips by 5 mV the wrong way through the DAC inverters. With VT forced to follow VP exactly, V2 still stands 4.7 mV above its start at the next edge, so the TIA alone cannot meet step_sign_first there. The figure depends on the DAC timing and feedthrough, stage 2's speed and the quantizer's falling-edge kick.
+
+Calibration-mode crossover
+   In calibration the TIA's loop gain is about Gm C_F/(w(C1 C2 + C_F(C1 + C2))), with Gm near 1.0 mS through the 13 uA cascodes, C2 near 2.3 pF at ELEM besides C_F (mostly C_FB- and C_S) and C1 near 0.5 pF at VT (mostly stage 2's input capacitor at 24 dB). That gives 11 to 14 MHz, against the 50 MHz that a read 18.5 ns after the pulse would like. A 0.6 pF C_F in calibration would give about 34 MHz, stage 2 at a low gain during the search about 31 MHz, and both about 53 MHz. Neither is built.
+
 Stage 2
 -------
 

@@ -24,8 +24,10 @@ channel C [expr {$vss_rail + 0.75}] 1 $c_tracks
 # PMOS row: bias, mirrors MM, input pair MP, cascodes MC. The matched pairs are split in
 # halves placed ABBA, the input pair between dummies.
 mos pbias sg13_lv_pmos p 4 0.5 1 VBPL B1 VBPL B1 VDDA A
-mos preplica sg13_lv_pmos p 1.2 0.5 1 FR A INP B1 VDDA A
-mos preplica_cascode sg13_lv_pmos p 8 0.5 1 RN B1 VCP B1 FR A 2.0
+foreach half {a b} {
+    mos preplica_$half sg13_lv_pmos p 1.2 0.5 1 FR A INP B1 VDDA A
+}
+mos preplica_cascode sg13_lv_pmos p 8 0.5 2 RN B1 VCP B1 FR A 2.0
 foreach {half f} {a F1 a F2 b F2 b F1} {
     mos pmirror_${f}_$half sg13_lv_pmos p 6.5 0.5 2 $f B1 VBPL B1 VDDA A
 }
@@ -51,10 +53,10 @@ foreach {half f g} {a F1 GNP a F2 GNN b F2 GNN b F1 GNP} {
 }
 mos ndummy_right sg13_lv_nmos n 7 0.5 2 VSS C VSS C VSS C
 mos ntail_replica sg13_lv_nmos n 8 0.5 10 SN C RN B2 VSS C
-mos nreplica_diode sg13_lv_nmos n 8 0.5 1 RN B2 RN B2 VSS C
-mos nfollower sg13_lv_nmos n 8 1 1 VDDA C INP B2 VCP B2
+mos nreplica_diode sg13_lv_nmos n 8 0.5 2 RN B2 RN B2 VSS C
+mos nfollower sg13_lv_nmos n 8 1 1 VDDA C SLOW_INP C VCP B2
 foreach {half d} {a D1 a OUT b OUT b D1} {
-    mos nmirror_${d}_$half sg13_lv_nmos n 2 2 1 $d B2 D1 B2 VSS C
+    mos nmirror_${d}_$half sg13_lv_nmos n 1.25 1 1 $d B2 D1 B2 VSS C
 }
 mos ngate_bias sg13_lv_nmos n 2 0.5 1 VBNG C VBNG C SB C
 
@@ -143,11 +145,12 @@ resistor rgp rhigh 20 34u {GNP VBNG}
 resistor rgn rhigh 20 34u {GNN VBNG}
 resistor rbt rhigh 2 24u {VBNG VDDA}
 resistor rbb rhigh 2 34.5u {SB VSS}
+resistor rfollower rhigh 2 34u {INP SLOW_INP}
 
 # links between channels
 foreach {net from to x} {
     VDDA A C 40
-    INP B1 B2 45  INP B2 C 40
+    INP B1 C 45
     INN B1 C 78
     OUT B1 B2 60  OUT B2 C 85
     F1 B1 B2 20  F2 B1 B2 22

@@ -45,28 +45,28 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l4_B lab=VSS}
 T {sink for the cascode follower} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSF l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l5_D lab=VDDA}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l5_G lab=INP}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l5_G lab=SLOW_INP}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l5_S lab=VCP}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l5_B lab=VSS}
 T {cascode gate follows the input level, narrow to keep the pmos inputs saturated} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MR l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MR l=0.5u w=1.2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l6_D lab=FR}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l6_G lab=INP}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l6_S lab=VDDA}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l6_B lab=VDDA}
-T {one fifth replica of the pmos inputs} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=MRC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two fifths replica of the pmos inputs for a fast tail, two narrow devices to hold the ratio} -60 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=MRC l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l7_D lab=RN}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l7_G lab=VCP}
 C {devices/lab_pin.sym} 220 210 0 1 {name=l7_S lab=FR}
 C {devices/lab_pin.sym} 220 240 0 1 {name=l7_B lab=VDDA}
 T {holds the replica drain at the fold level} 140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=MRD l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=MRD l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l8_D lab=RN}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l8_G lab=RN}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l8_S lab=VSS}
 C {devices/lab_pin.sym} 420 240 0 1 {name=l8_B lab=VSS}
-T {replica current into the tail mirror, 1 to 10} 340 290 0 0 0.2 0.2 {}
+T {replica current into the tail mirror, 1 to 5} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MTR l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l9_D lab=SN}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l9_G lab=RN}
@@ -121,18 +121,18 @@ C {devices/lab_pin.sym} 980 480 0 0 {name=l17_G lab=VCP}
 C {devices/lab_pin.sym} 1020 450 0 1 {name=l17_S lab=F2}
 C {devices/lab_pin.sym} 1020 480 0 1 {name=l17_B lab=VDDA}
 T {folding cascode, low vdsat} 940 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MS1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MS1 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l18_D lab=D1}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l18_G lab=D1}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l18_S lab=VSS}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l18_B lab=VSS}
-T {small mirror keeps its pole high} -60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=MS2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small gate for a fast mirror pole, width set by the headroom of mp1 and mp2} -60 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=MS2 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 690 0 1 {name=l19_D lab=OUT}
 C {devices/lab_pin.sym} 180 720 0 0 {name=l19_G lab=D1}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l19_S lab=VSS}
 C {devices/lab_pin.sym} 220 720 0 1 {name=l19_B lab=VSS}
-T {small mirror keeps its pole high} 140 770 0 0 0.2 0.2 {}
+T {small gate for a fast mirror pole, width set by the headroom of mp1 and mp2} 140 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l20_D lab=CALB}
 C {devices/lab_pin.sym} 380 720 0 0 {name=l20_G lab=CAL}
@@ -240,5 +240,14 @@ C {sg13g2_pr/rhigh.sym} 1200 2000 0 0 {name=RBB w=0.5u l=69u model=rhigh body=VS
 C {devices/lab_pin.sym} 1200 1970 0 0 {name=l_RBB_P lab=SB}
 C {devices/lab_pin.sym} 1200 2030 0 0 {name=l_RBB_M lab=VSS}
 T {lower leg} 1140 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 2000 0 0 {name=RSF w=0.5u l=68u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 1970 0 0 {name=l_RSF_P lab=INP}
+C {devices/lab_pin.sym} 1400 2030 0 0 {name=l_RSF_M lab=SLOW_INP}
+T {200 kohm, holds the cascode gate back a few ns} 1340 2050 0 0 0.2 0.2 {}
 T {The nmos gates are ac-coupled and biased about 0.25 V above vcm, so that the tail stays saturated
 with vp 0.25 V below vcm at 1.08 V. The pmos pair alone closes the dc loop.} -60 2100 0 0 0.25 0.25 {}
+T {A step of INP and INN in common mode moves the pmos input current, the cascode gate and the tail
+replica together. Whatever current change that leaves in both cascodes reaches OUT at once through MC2
+but through MS2 only after the mirror pole, and VT first steps the wrong way after a DAC step.
+The replica cancels the pmos current within about a nanosecond, the mirror is small, and RSF holds
+the cascode gate back for a few ns while it still tracks VP at 5 MHz.} -60 2200 0 0 0.25 0.25 {}
