@@ -18,15 +18,16 @@ module bb_ctrl (
     output logic [5:0] CC_TRIM
 );
 
-    // The decision is registered on CLK delayed by four kit delay cells, about 1.5 ns at
-    // typical and 2.2 to 2.6 ns at slow_cold, after the slowest comparator decision with the
+    // The decision is registered on CLK delayed by five kit delay cells, about 1.8 ns at
+    // typical and 2.6 to 3.0 ns at slow_cold, after the slowest comparator decision with the
     // input logic and setup. The delay cells stay outside bb_ctrl_logic so that the long
     // runs can simulate that logic as events behind transistor-level delay cells.
-    logic clk_first, clk_second, clk_third, clk_register;
+    logic clk_first, clk_second, clk_third, clk_fourth, clk_register;
     sg13g2_dlygate4sd3_1 delay_first (.A(CLK), .X(clk_first));
     sg13g2_dlygate4sd3_1 delay_second (.A(clk_first), .X(clk_second));
     sg13g2_dlygate4sd3_1 delay_third (.A(clk_second), .X(clk_third));
-    sg13g2_dlygate4sd3_1 delay_fourth (.A(clk_third), .X(clk_register));
+    sg13g2_dlygate4sd3_1 delay_fourth (.A(clk_third), .X(clk_fourth));
+    sg13g2_dlygate4sd2_1 delay_fifth (.A(clk_fourth), .X(clk_register));
 
     bb_ctrl_logic logic_core (
         .CLK, .CLK_REGISTER(clk_register), .RST_N, .HI, .LO, .CAL_EN, .CC_PIN,

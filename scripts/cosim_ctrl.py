@@ -7,9 +7,10 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-# the kit-cell clock delay chain, which stays transistors
-DELAY_CELL = 'sg13g2_dlygate4sd3_1'
-DELAY_CHAIN = ['CLK', 'clk_first', 'clk_second', 'clk_third', 'clk_register']
+# the kit-cell clock delay chain, which stays transistors, as (cell, output) from CLK
+DELAY_CHAIN = [('sg13g2_dlygate4sd3_1', 'clk_first'), ('sg13g2_dlygate4sd3_1', 'clk_second'),
+               ('sg13g2_dlygate4sd3_1', 'clk_third'), ('sg13g2_dlygate4sd3_1', 'clk_fourth'),
+               ('sg13g2_dlygate4sd2_1', 'clk_register')]
 REGISTER_CLOCK = 'clk_register'
 
 # inputs that the comparator latches drive, received by kit inverters
@@ -31,7 +32,7 @@ def cut_delay_chain(netlist, liberty, output):
         f'read_liberty -lib {liberty}',
         f'read_verilog {netlist}',
         'hierarchy -top bb_ctrl',
-        f'delete t:{DELAY_CELL}',
+        *[f'delete t:{cell}' for cell in sorted({cell for cell, _ in DELAY_CHAIN})],
         f'expose -input w:{REGISTER_CLOCK}',
         'rename bb_ctrl bb_ctrl_logic',
         'opt_clean -purge',
@@ -147,8 +148,9 @@ def spice(order, inputs, outputs, reset):
     Bus bits lose their brackets, which XSPICE vectors do not take."""
     lines = ['* written by scripts/cosim_ctrl.py from the synthesised netlist',
              f'.subckt bb_ctrl {" ".join(identifier(port) for port in order)}', '', '* clock delay cells']
-    for index, (source, target) in enumerate(zip(DELAY_CHAIN, DELAY_CHAIN[1:])):
-        lines.append(f'Xdelay{index} {target} {source} VDDD VSS {DELAY_CELL}')
+    sources = ['CLK'] + [target for _, target in DELAY_CHAIN[:-1]]
+    for index, (source, (cell, target)) in enumerate(zip(sources, DELAY_CHAIN)):
+        lines.append(f'Xdelay{index} {target} {source} VDDD VSS {cell}')
     lines += ['', '* receivers after the comparator latches and on the register clock']
     for bit in RECEIVED:
         lines.append(f'Xreceive_{bit.lower()} {bit.lower()}_b {bit} VDDD VSS sg13g2_inv_1')
