@@ -148,7 +148,10 @@ Controller
 ----------
 
 Decisions registered before they arrived
-   The register clock came two delay cells after CLK, about 0.76 ns at typical, and a fifth of the decisions reached the flops late, so the loop delay depended on the data. The register clock now follows four kit delay cells, about 1.5 ns at typical and 2.2 to 2.6 ns at slow_cold, and UP and DN are registered with the state, so they are the step that the DAC received.
+   The register clock came two delay cells after CLK, about 0.76 ns at typical, and a fifth of the decisions reached the flops late, so the loop delay depended on the data. The register clock then followed four kit delay cells, 1.53 to 1.56 ns at typical and 1.88 to 1.91 ns at slow_cold, and UP and DN are registered with the state, so they are the step that the DAC received.
+
+Register clock short of the low-offset comparator
+   The low-offset comparator decides 0.2 ns later near mid-range at slow_cold. With four delay cells the register edge came 1.88 to 1.91 ns after CLK there, and the decision bench left -0.24 ns between the latest decision with its input logic and setup (0.91 ns on the kit's slow Liberty) and that edge, although no clock was registered late. A fifth, shorter delay cell (dlygate4sd2) moves the edge to 2.14 to 2.18 ns and leaves 0.17 ns.
 
 Shared step enable on the critical path
    Synthesis gave the comparator outputs one up or down enable with a fanout of eight, 0.63 ns from HI to the flops at typical. Each thermometer bit is now written as its own and-or term of HI, LO and its neighbours, which gives 0.30 ns. Neither figure includes the flop's setup.

@@ -46,7 +46,7 @@ First review
      - The calibration read sees TIA lag, motional charge and ring rather than the 25 fF signal.
      - breaks residual, cal_time
      - Charge-amplifier mode during the trials, alternating one to two clock pulses, a read within about 7 ns and trials spaced by one ring half period.
-     - Bench ``calibration``: the TIA keeps its 0.13 pF C_F with a copy on VP and is reset before each trial, and the read comes 18.5 ns after a four-clock pulse. Rows ``residual`` and ``cal_time``, still open.
+     - Bench ``calibration``: the TIA keeps its 0.13 pF C_F with a copy on VP and is reset before each trial, and the read comes 18.5 ns after a four-clock pulse. C_F is not raised in calibration, so the TIA's loop crosses over at 11 to 14 MHz (design notes). Rows ``residual``, ``residual_mismatch`` and ``cal_time``.
    * - DR-7
      - VP starts up through 1 Mohm with no precharge and sits 0.2 to 0.3 V low during calibration.
      - breaks function at start-up
@@ -56,12 +56,12 @@ First review
      - The loop's sign was not written down, and one wrong choice latches the loop at a rail.
      - breaks function
      - Exactly one inversion, in stage 2.
-     - ``step_response`` rows ``step_sign_first`` and ``step_sign_late``.
+     - ``step_response`` rows ``step_sign_first`` and ``step_sign_late``. The first is met at typ and fast_hot since the TIA follows VP from the first nanosecond, and is still open at slow_cold, where the DAC inverters' feedthrough and delay set it.
    * - DR-9
      - A current-reuse input stage with two tails does not fit 1.08 V at ss and -40 C.
      - breaks tia_pm, channel at slow_cold
      - Input devices of L = 0.5 um with one NMOS tail whose current tracks the PMOS replica.
-     - Partly open. An operating point at ss, 1.08 V and -40 C holds every input and tail device saturated for VP from VCM to VCM + 0.25 V, but at VCM - 0.25 V the tail node falls to 3.5 mV and the tails leave saturation. The measured thresholds there (0.37 V for the NMOS and 0.54 V for the PMOS at these sizes) are higher than the plan assumed.
+     - The one-tail stage left the tail at 3.5 mV with VP at VCM - 0.25 V at ss, 1.08 V and -40 C. The NMOS gates are now AC-coupled to their own bias (second review, case 2), and row ``tia_input_range`` holds at every corner. At 1.08 V and 105 C, outside the locked corners, the margin is still short (``crossed_tia_range``).
    * - DR-10
      - The controller's power budget was half of what its flip-flops take.
      - costs margin
@@ -101,7 +101,7 @@ A second reading of the plan and the specification, with no simulation, raised f
      - A sign read against thresholds 72 mV apart lets a 2 mV TIA offset hide imbalances of up to 31 fF.
      - breaks residual_mismatch
      - Store the resting V2 before each pulse and compare the pulsed V2 with it, and include amplifier mismatch in the mismatch bench.
-     - The quantizer refreshes its plates from V2 while CAL is high and holds them while HOLD is high. Row ``quantizer_cal_read`` (bench ``quantizer_cal``) and row ``residual_mismatch``.
+     - The quantizer samples V2 on its plates over the whole low clock phase while CAL is high and holds them while HOLD is high, within 0.3 mV of V2 at every corner. The comparator's offset sigma is 3.8 mV. Rows ``quantizer_cal_read`` (bench ``quantizer_cal``), ``comparator_offset`` and ``residual_mismatch``.
    * - 4
      - Unselected C_C units hold no charge, so selecting them during the search pulls VP down by about 0.1 V and saturates stage 2.
      - breaks residual
@@ -130,12 +130,12 @@ The channel of the first landing was run on a copy with other elements, gains an
    * - DR-12
      - The register clock came 0.76 ns after CLK at typical, before a fifth of the decisions and their logic, so the loop delay depended on the data and UP and DN were not the steps fed back.
      - breaks sndr, channel
-     - The state, UP and DN are registered on CLK delayed by four kit delay cells, and the comparators reach each flop through one complex gate.
+     - The state, UP and DN are registered on CLK delayed by five kit delay cells, and each thermometer bit is written as one and-or term of the comparator outputs. The fifth cell came with the low-offset comparator, whose decisions near mid-range are 0.2 ns slower at slow_cold.
      - Bench ``decision`` (controller as kit cells, every corner), rows ``decision_late`` and ``decision_margin``. The quantizer bench prints decision time down to 0.1 mV, row ``quantizer_decision``.
    * - DR-13
      - Four of fourteen long whole-channel runs stopped with a time step too small at VCM.
      - breaks every whole-channel row somewhere
-     - The stage-2 feedback switches have their wells on VDDA, so no junction on VCM is forward-biased. The long runs take the controller as events and trapezoidal steps.
+     - The stage-2 feedback switches have their wells on VDDA, so no junction on VCM is forward-biased. The long runs take the controller as events and trapezoidal steps. Operating points with the kit-cell controller start from a nodeset solved with a 1 Tohm shunt on every node, and the calibration bench's AC points carry that shunt.
      - Every run of the benches ``channel`` (with 0.5 and 2.7 pF and 6 dB) and ``calibration`` at every corner. A run that stops fails its rows.
    * - DR-14
      - A full-scale tone held the state at a rail for 20 to 40 ns of every half period.
