@@ -78,6 +78,9 @@ sim: all
 # Long whole-channel records at typ, too long for CI. CYCLES=2048 gives the record that the
 # model's in-band noise is compared with.
 CYCLES ?= 1024
+# A record outlasts the channel bench's hour, so it runs on a copy of the configuration with
+# twice the patience.
 sndr-record: all
-	CHANNEL_RECORD=$(CYCLES) signoff sim signoff/baker_bridge.toml channel --corner typ --at cs_pf=1.6 --at gain_code=3 \
+	sed '1i patience = 2' signoff/baker_bridge.toml > build/sndr_record.toml
+	CHANNEL_RECORD=$(CYCLES) signoff sim build/sndr_record.toml channel --corner typ --at cs_pf=1.6 --at gain_code=3 \
 		--at level_db=0,-6 --out build/signoff/sndr_record

@@ -163,7 +163,9 @@ def main():
     print(f'residual_side_ff = {(balance - trim) * unit_ff:.1f}')
     print(f'untrimmed_ff = {(balance - START_CODE) * unit_ff:.1f}')
     print(f'done_ns = {(finished[0] - released) * 1e9:.1f}')
-    print(f'v2_release_mv = {(np.interp(released, time, v2) - np.interp(released, time, vcm)) * 1e3:.2f}')
+    # V2 is read 1 ns before the release, which falls on a clock edge, so that no comparator kick is read
+    before = released - 1e-9
+    print(f'v2_release_mv = {(np.interp(before, time, v2) - np.interp(before, time, vcm)) * 1e3:.2f}')
 
 
 if __name__ == '__main__':

@@ -144,6 +144,12 @@ VP half a level off centre after reset
 Start-up run stopped at slow_cold
    The start-up deck stopped with a time step too small at 434 ns on VCM, as the controller's cells switch on a 0.47 V supply. The step limit is now 2 ns instead of 10 ns, and the run completes with VP 4.4 mV from VCM at the release.
 
+Channel
+-------
+
+Channel tracking lost at the ends of the corners
+   After this round's comparator, TIA, stage-2 and register clock changes, the channel's tracking error rose to 1.025 dB at fast_hot, 1.448 dB at fast_hot with 0.5 pF and 1.335 dB at slow_cold with 2.7 pF, from 0.16, 0.57 and 0.82 dB. Going back to the four-cell register clock gave 1.466 and 2.146 dB at the two element ends, so the fifth delay cell is not the cause. The comparator's kick on V2 rose from 19 to 46 mV at fast_hot, and the TIA now carries the DAC step to VT within a nanosecond, so the direct path at the first edge grew from -0.02 to 0.13 levels at fast_hot. Neither has been tried on its own yet.
+
 Controller
 ----------
 
@@ -170,6 +176,18 @@ Trapezoidal integration stopped at fast_hot
 
 Operating point lost at slow_cold
    With the controller as kit cells, the first Newton step of the operating point gave NaN on VCM, and at slow_cold gmin and source stepping then ran for over half an hour, so the decision bench never started its transient there. The calibration bench's AC points at slow_cold failed in the same way and fell back to ngspice's transient operating point, which had not settled and left C_C without effect on the bridge (no sign change over the 64 codes). A 1 Tohm shunt on every node lets the operating point converge in about a minute. The calibration deck carries the shunt, and fails if any point falls back to the transient operating point. The kit-cell runs solve a shunted operating point first and give it to the transient as a nodeset, so that the transient itself runs without the shunt.
+
+Calibration
+-----------
+
+AC balance points without effect at slow_cold
+   The calibration bench finds the balance crossing with AC points after the search, in the same run so that a mismatch sample's C_C units are the ones searched. At slow_cold every point's operating point fell back to ngspice's transient one, which had not settled, and C_C had no effect on the bridge, so no residual was measured there (see Operating point lost at slow_cold).
+
+Trim high at 2.7 pF when cold
+   With the shunted operating points the search at slow_cold trimmed 0.5 and 1.6 pF within 31 fF, but landed 2.9 codes above the balance at 2.7 pF (155 fF on the light-ELEM side). The held plates then sat up to 7 mV from V2 and the comparator kick added about -3 mV, so a small fall of V2 read as below the balance and kept the bit. With the calibration sample settled and the low-offset comparator it landed 58.7 fF high, and with the TIA and stage-2 changes of the same round 85.9 fF high, while every other element and corner is within 29 fF. The TIA in calibration crosses over at 11 to 14 MHz (see Calibration-mode crossover), lowest with the largest element, so at the read 18.5 ns after the pulse the wanted charge has not fully reached V2 while the motional charge grows with the square of the time. C_F raised in calibration, as the plan has it, is the fix that is not built.
+
+AC point that never returned
+   In the CI run of the five-cell register clock, the last AC point of mismatch sample 5 at typ started its operating point and printed nothing more for 42 minutes, until the bench's hour ended. Every AC point restarts the controller's co-simulation, which then reports that it cannot be reused, and ngspice is known to stop after about sixty such restarts. Run again alone, the same sample finished all its points in two minutes. The cause is not found, and the AC points still restart the co-simulation.
 
 Layout
 ------

@@ -16,46 +16,45 @@ Baker-Bridge is one receive channel of an ultrasonic inspection chip whose 5 MHz
                                      +---------------- T[6:0] (thermometer of y) ----------------- bb_ctrl -- UP, DN, CODE[2:0]
 ```
 
-The tracking quantizer compares V2 with two thresholds that follow the 3-bit state y, and the controller steps y by at most one level a clock. It registers each decision on CLK delayed by four kit delay cells, about 1.5 ns at typical and 2.2 to 2.6 ns at slow_cold, so UP and DN are the steps that the DAC received. A higher y raises VP, and stage 2 is the loop's one inversion. The constant-gm bias bb_bias feeds the TIA and stage 2.
+The tracking quantizer compares V2 with two thresholds that follow the 3-bit state y, and the controller steps y by at most one level a clock. It registers each decision on CLK delayed by five kit delay cells, 2.14 to 2.18 ns at slow_cold, so UP and DN are the steps that the DAC received. A higher y raises VP, and stage 2 is the loop's one inversion. The constant-gm bias bb_bias feeds the TIA and stage 2.
 
-With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. The search runs on transistors but does not yet trim within the residual limit (see Results).
+With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. C_F is not raised during the search, so the TIA's calibration loop is slower than the plan's (see Results).
 
 ## Results
 
-The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. The figures come from these runs, each named in the last column:
+The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. Every figure below comes from one run, `.ci/run` on a clean clone of commit 67578f2 with an empty HOME (both configurations, 82 minutes of wall time). The core configuration ended in SIGNOFF PASS. The models configuration ended in SIGNOFF FAIL only because signoff/pending did not yet list the rows that this run found missed and still listed cal_time, which it found met, and the list was brought up to date from this run afterwards.
 
-- *decks*: `signoff sim signoff/baker_bridge.toml` of the ten plain decks at the three corners on commit eac468f, with `--out build/signoff/readme`;
-- *core*: `signoff run signoff/baker_bridge_core.toml` in `.ci/run` on a clean clone of commit eac468f (SIGNOFF PASS);
-- *channel* and *decision*: `signoff sim` of those benches at the three corners on the circuits of commit 50130c8, with the tracking logic of commit eac468f (stage 2 then took its reset from RST, which differs from CRST only during reset and calibration);
-- *calibration*: `signoff run signoff/baker_bridge.toml` in that `.ci/run`.
+| Row | Limit | typ | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| bitstream tone tracks a 0 and -12 dBFS burst (channel_typ, channel) | at most 1 dB | 0.065 | 0.241 | 1.025 | extracted core |
+| bursts with C_S of 0.5 and 2.7 pF (channel_cs_ends) | at most 1 dB | 0.219, 0.642 | 0.432, 1.335 | 1.448, 0.458 | extracted core |
+| full scale at the 6 dB setting (channel_6db) | at most 1 dB | | 0.047 | | extracted core |
+| power, whole channel with references (power, typ only) | at most 1.5 mW | 1.066 | | | extracted core |
+| TIA noise at 5 MHz, C_C at code 63, .noise estimate (noise) | at most 2 pA/rtHz | 1.177 | 1.187 | 1.296 | extracted TIA |
+| TIA phase margin at cc_code 0 and 63 (tia_pm) | at least 55 deg | 85.9, 81.5 | 87.5, 85.2 | 82.3, 78.0 | extracted core |
+| core alone, phase margin at cc_code 0 and 63 (core_pm) | at least 55 deg | 79.1, 77.7 | 80.5, 81.2 | 76.8, 74.8 | extracted core |
+| TIA phase margin in calibration mode at C_S = 0.5 pF (tia_cal_pm) | at least 55 deg | 98.8 | 100.2 | 97.6 | extracted TIA |
+| TIA input devices' saturation margin at VCM +/- 0.25 V (tia_input_range) | at least 50 mV | 91.9 | 52.4 | 53.3 | schematic TIA |
+| stage-2 gain at 5 MHz for 6, 12, 18 and 24 dB | within 1 dB | 5.99, 11.99, 17.93, 24.02 | 6.14, 12.13, 17.99, 23.97 | 6.01, 12.02, 18.03, 24.12 | schematic |
+| stage-2 phase margin, worst gain (stage2_pm) | at least 55 deg | 80.3 | 66.5 | 80.4 | schematic |
+| V2 from VCM at the end of reset, 6 and 24 dB (stage2_reset) | at most 5 mV | 0.35 | 0.51 | 0.11 | schematic |
+| bias settled within 5 % after 1 and 100 us ramps (bias_start) | at most 2 us | -0.12, -10.3 | -0.11, -8.4 | -0.14, -12.2 | schematic |
+| VP from VCM before RST_N is released (startup_vp) | at most 10 mV | 0.36 | 4.47 | 0.02 | extracted core |
+| worst threshold error (quantizer_thresholds) | at most 10 mV | 5.9 | 7.8 | 6.7 | schematic |
+| decision for 1 mV (quantizer_decision) | at most 1300 ps | 579 | 989 | 411 | schematic |
+| quantizer supply current (quantizer_current) | at most 80 uA | 63.9 | 53.1 | 78.1 | schematic |
+| comparator offset sigma, 16 samples (comparator_offset) | at most 5 mV | 3.8 | | | schematic |
+| wrong reads for 2 mV about the held V2 (quantizer_cal_read) | 0 | 0 | 0 | 0 | schematic |
+| V2 at the next edge after a one-level step (step_sign_first) | at least 5 mV | 9.67 | -2.40 | 9.35 | extracted core |
+| clocks registered late in a 40-clock burst (decision_late) | 0 | 0 | 0 | 0 | extracted core |
+| worst register margin over those clocks (decision_margin) | above 0 | 0.54 ns | -0.017 ns | 0.65 ns | extracted core |
+| bridge residual after trim at 0.5, 1.6 and 2.7 pF (residual) | at most 75 fF | 5.2, 28.2, 28.9 | 8.4, 18.7, 85.9 | 28.7, 1.2, 59.8 | extracted core |
+| residual before trim, starting code 32 (printed only) | | -1262, -166, 943 fF | -1441, -342, 777 fF | -1088, 1, 1104 fF | extracted core |
+| calibration done after RST_N (cal_time) | at most 1000 ns | 925 | 925 | 925 | extracted core |
 
-| Row | Limit | typ | slow_cold | fast_hot | Netlist | Run |
-|---|---|---|---|---|---|---|
-| bitstream tone tracks a 0 and -12 dBFS burst (channel_typ, channel) | at most 1 dB | 0.448 | 0.120 | 0.156 | extracted core | channel |
-| bursts with C_S of 0.5 and 2.7 pF (channel_cs_ends) | at most 1 dB | 0.252, 0.023 | 0.577, 0.823 | 0.565, 0.475 | extracted core | channel |
-| full scale at the 6 dB setting (channel_6db) | at most 1 dB | | 0.236 | | extracted core | channel |
-| power, whole channel with references (power, typ only) | at most 1.5 mW | 1.048 | | | extracted core | channel |
-| controller share of that power, kit-cell slice | | 0.245 | | | extracted core | channel |
-| TIA noise at 5 MHz, C_C at code 63, .noise estimate (noise) | at most 2 pA/rtHz | 1.17 | 1.18 | 1.31 | extracted TIA | decks |
-| TIA phase margin at cc_code 0 and 63 (tia_pm) | at least 55 deg | 83.2, 79.1 | 85.2, 82.8 | 79.4, 75.4 | extracted core | decks |
-| core alone, phase margin at cc_code 0 and 63 (core_pm) | at least 55 deg | 76.7, 75.3 | 78.4, 78.8 | 74.0, 72.3 | extracted core | core |
-| TIA phase margin in calibration mode at C_S = 0.5 pF (tia_cal_pm) | at least 55 deg | 96.1 | 97.9 | 94.8 | extracted TIA | decks |
-| TIA input devices' saturation margin at VCM +/- 0.25 V (tia_input_range) | at least 50 mV | 93.6 | 52.1 | 53.9 | schematic TIA | decks |
-| stage-2 gain at 5 MHz for 6, 12, 18 and 24 dB | within 1 dB | 6.00, 12.00, 17.97, 24.01 | 6.14, 12.15, 18.06, 23.96 | 6.01, 12.03, 18.05, 24.12 | schematic | decks |
-| stage-2 phase margin, worst gain (stage2_pm) | at least 55 deg | 75.2 | 61.2 | 75.9 | schematic | decks |
-| bias settled within 5 % after 1 and 100 us ramps (bias_start) | at most 2 us | -0.12, -10.3 | -0.11, -8.4 | -0.14, -12.2 | schematic | decks |
-| VP from VCM before RST_N is released (startup_vp) | at most 10 mV | 0.36 | 4.45 | 0.01 | extracted core | decks |
-| worst threshold error (quantizer_thresholds) | at most 10 mV | 5.0 | 5.3 | 7.2 | schematic | decks |
-| decision for 1 mV (quantizer_decision) | at most 1300 ps | 492 | 1028 | 372 | schematic | decks |
-| quantizer supply current (quantizer_current) | at most 80 uA | 63.9 | 54.8 | 77.8 | schematic | decks |
-| wrong reads for 2 mV about the held V2 (quantizer_cal_read) | 0 | 2 | 2 | 2 | schematic | decks |
-| clocks registered late in a 40-clock burst (decision_late) | 0 | 0 | not finished | 0 | extracted core | decision |
-| worst register margin over those clocks (decision_margin) | above 0 | 0.54 ns | not finished | 0.66 ns | extracted core | decision |
-| bridge residual after trim at 0.5, 1.6 and 2.7 pF (residual) | at most 75 fF | 18.7, 7.8, -46.6 | not measured | 51.9, 28.5, 3.8 | extracted core | calibration |
-| residual before trim, starting code 32 (printed only) | | -1237, -138, 973 fF | not measured | -1064, 29, 1135 fF | extracted core | calibration |
-| calibration done after RST_N (cal_time) | at most 1000 ns | 925 | not measured | 925 | extracted core | calibration |
+The calibration bench prints the residual's size for the row and its side beside it. Of the nine trims, those at typ with 0.5 and 2.7 pF and at slow_cold with 1.6 and 2.7 pF landed on the light-ELEM side. Seven of the eight mismatch samples at typ with 1.6 pF gave 20.0 to 36.1 fF. In sample 5 the last of the AC points that locate the balance did not return within the bench's hour, so residual_mismatch had no figure from this run. Sample 5 run again alone on the same commit (`signoff sim` of the calibration bench at typ with 1.6 pF and five samples, of which only the fifth was let finish) gave 1.1 fF. signoff/pending lists every row and part not met or not built, with the reason.
 
-The comparator's offset sigma is 58.5 mV over 16 mismatch samples at typ against the project row's 5 mV (bench comparator_offset, `signoff sim` at typ). At slow_cold the calibration runs did not finish within their 40 minutes in that CI run, and the mismatch samples at typ gave 57.3, -3.0, 59.0 and 59.4 fF for the first four. A negative residual is the light-ELEM side that the loop tolerates least, so the residual rows stay open. signoff/pending lists every row and part not met or not built, with the reason.
+The channel bursts at fast_hot, at fast_hot with 0.5 pF and at slow_cold with 2.7 pF missed their 1 dB after this round's changes to the comparator, the TIA, stage 2 and the register clock, where the earlier circuits gave 0.16, 0.57 and 0.82 dB. With the four-cell register clock and the other changes kept, `signoff sim` of the channel bench gave 1.466 dB at fast_hot with 0.5 pF and 2.146 dB at slow_cold with 2.7 pF, so the fifth delay cell is not the cause. Which of the other changes costs the tracking is not isolated yet.
 
 In a mismatch sample every MOS and MIM capacitor of the channel carries the kit's mismatch, so the C_C units, the comparators, the TIA and stage 2 all do (checked on the instance parameters of two seeds in the calibration deck).
 
@@ -72,7 +71,7 @@ The first landing's records gave 34.9 dB at 0 dBFS. The record through the make 
 
 ### Run time
 
-ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. The channel bench printed 14 to 19 core-minutes per microsecond (`core_minutes_per_us`) in runs that shared the machine with twice as many processes as cores. The `.ci/run` of commit eac468f on a clean clone had not finished after 78 minutes of wall time, while other runs shared the machine until about 11:30; its calibration bench alone ran 17 whole-channel runs.
+ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. In the `.ci/run` above, with all eight cores busy, the channel bench printed 10.5 to 12.4 core-minutes per microsecond (`core_minutes_per_us`). That run took 82 minutes of wall time, against the aim of 60, while record and scratch runs shared the machine with it for most of that time. Its calibration bench runs 17 whole-channel searches and its channel bench 10 burst runs.
 
 ## Use
 
