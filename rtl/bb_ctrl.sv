@@ -19,8 +19,9 @@ module bb_ctrl (
 );
 
     // The decision is registered on CLK delayed by five kit delay cells, 2.1 to 2.2 ns at
-    // slow_cold, after the slowest comparator decision with the input logic and setup. The delay cells stay outside bb_ctrl_logic so that the long
-    // runs can simulate that logic as events behind transistor-level delay cells.
+    // slow_cold, after the slowest comparator decision with the input logic and setup. The
+    // delay cells stay outside bb_ctrl_logic so that the long runs can simulate that logic as
+    // events behind transistor-level delay cells.
     logic clk_first, clk_second, clk_third, clk_fourth, clk_register;
     sg13g2_dlygate4sd3_1 delay_first (.A(CLK), .X(clk_first));
     sg13g2_dlygate4sd3_1 delay_second (.A(clk_first), .X(clk_second));
