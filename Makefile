@@ -79,8 +79,10 @@ sim: all
 # model's in-band noise is compared with.
 CYCLES ?= 1024
 # A record outlasts the channel bench's hour, so it runs on a copy of the configuration with
-# twice the patience.
+# twice the patience. signoff sim exits non-zero here because a record prints none of the
+# burst figures that the channel rows take, so the target checks that both levels printed an SNDR.
 sndr-record: all
 	sed '1i patience = 2' signoff/baker_bridge.toml > build/sndr_record.toml
 	CHANNEL_RECORD=$(CYCLES) signoff sim build/sndr_record.toml channel --corner typ --at cs_pf=1.6 --at gain_code=3 \
-		--at level_db=0,-6 --out build/signoff/sndr_record
+		--at level_db=0,-6 --out build/signoff/sndr_record | tee build/sndr_record.log
+	@test "$$(grep -c 'sndr_db=' build/sndr_record.log)" -eq 2 || { echo "a record printed no SNDR"; exit 1; }

@@ -60,14 +60,14 @@ In a mismatch sample every MOS and MIM capacitor of the channel carries the kit'
 
 ### SNDR on transistors
 
-`make sndr-record` runs the whole channel at typ with one coherent tone at 5.078 MHz for 1024 clocks after 250 ns, and prints the SNDR in 3.125 to 6.875 MHz with a four-term Blackman-Harris window. One record of each level was run by hand with the same deck, at typ on the circuits of commit 51a4f1b (the quantizer and stage 2 of the commit before 50130c8, the schematic TIA), on 20 December:
+`make sndr-record` runs the whole channel at typ with one coherent tone at 5.078 MHz for 1024 clocks after 250 ns, and prints the SNDR in 3.125 to 6.875 MHz with a four-term Blackman-Harris window. It was run on a clean clone of commit 67578f2, with the configuration's patience raised to 2 by hand as the target now does:
 
 | Level | SNDR | Clocks at a rail |
 |---|---|---|
-| 0 dBFS (28 mV at V_IN) | 47.75 dB | 16.1 % |
-| -6 dBFS | 41.16 dB | 0 % |
+| 0 dBFS (28 mV at V_IN) | 44.57 dB | 17.0 % |
+| -6 dBFS | 39.80 dB | 0 % |
 
-The first landing's records gave 34.9 dB at 0 dBFS. The record through the make target on the final circuits was not finished.
+The same deck, run by hand on the circuits of commit 51a4f1b (the quantizer and stage 2 of the commit before 50130c8, and the schematic TIA), gave 47.75 dB at 0 dBFS and 41.16 dB at -6 dBFS. The first landing's records gave 34.9 dB at 0 dBFS.
 
 ### Run time
 
