@@ -148,7 +148,7 @@ Channel
 -------
 
 Channel tracking lost at the ends of the corners
-   After this round's comparator, TIA, stage-2 and register clock changes, the channel's tracking error rose to 1.025 dB at fast_hot, 1.448 dB at fast_hot with 0.5 pF and 1.335 dB at slow_cold with 2.7 pF, from 0.16, 0.57 and 0.82 dB. Going back to the four-cell register clock gave 1.466 and 2.146 dB at the two element ends, so the fifth delay cell is not the cause. The comparator's kick on V2 rose from 19 to 46 mV at fast_hot, and the TIA now carries the DAC step to VT within a nanosecond, so the direct path at the first edge grew from -0.02 to 0.13 levels at fast_hot. Neither has been tried on its own yet. Over the same changes the 1024-clock record at typ fell from 47.75 to 44.57 dB at 0 dBFS.
+   After this round's comparator, TIA, stage-2 and register clock changes, the channel's tracking error rose to 1.025 dB at fast_hot, 1.448 dB at fast_hot with 0.5 pF and 1.335 dB at slow_cold with 2.7 pF, from 0.16, 0.57 and 0.82 dB. Going back to the four-cell register clock gave 1.466 and 2.146 dB at the two element ends, so the fifth delay cell is not the cause. The comparator's kick on V2 rose from 19 to 46 mV at fast_hot, and the TIA now carries the DAC step to VT within a nanosecond, so the direct path at the first edge grew from -0.02 to 0.13 levels at fast_hot. Neither has been tried on its own yet. The 1024-clock record at typ gave 44.57 dB at 0 dBFS on these circuits, against 47.75 dB on those of commit 51a4f1b.
 
 Controller
 ----------
