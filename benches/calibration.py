@@ -54,16 +54,17 @@ def levels(header, netlist, folder, vdd):
     return '\n'.join(f'.include "{selectable_controller(folder, vdd)}"' if cosim in line else line for line in lines)
 
 
-def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
-    """The trim search, then AC balance points in normal mode with the controller's outputs held.
+def decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
+    """The trim search, then one deck for each AC balance point in normal mode with the controller's outputs held.
 
-    The AC points change sources and capacitors with alter and never reset the circuit, because the
-    controller's co-simulation does not start again after a reset; the selectors hold its outputs."""
+    Each AC point runs in an ngspice of its own on the same netlist, so that a mismatch sample draws
+    the same devices as in the search. Points run one after another in one ngspice restarted the
+    controller's co-simulation at each analysis, and about one run in twenty then hung at a point."""
     supplies = {'vdda': ('vdda', vdd), 'vddd': ('vddd', vdd), 'vcm': ('vcm_src', vdd / 2),
                 'vrefp': ('vrefp_src', vdd / 2 + DAC_SPAN / 2), 'vrefn': ('vrefn_src', vdd / 2 - DAC_SPAN / 2),
                 'vqp': ('vqp_src', vdd / 2 + QUANTIZER_SPAN), 'vqn': ('vqn_src', vdd / 2 - QUANTIZER_SPAN),
                 'vcal': ('cal_en_src', vdd)}
-    body = [
+    circuit = [
         'trim search',
         levels(header, netlist, folder, vdd),
         *[f'{name} {node} 0 dc 0 pwl(0 0 {RAMP} {value})' + (' ac 1' if name == 'vrefp' else '') for name, (node, value) in supplies.items()],
@@ -82,6 +83,8 @@ def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
         # Without a shunt on every node the AC points' operating point failed at slow_cold and fell
         # back to a transient one that had not settled, which left C_C without effect on the bridge.
         '.options method=trap reltol=1e-3 rshunt=1e12',
+    ]
+    search = circuit + [
         '.control',
         'set wr_singlescale',
         'save v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchannel.v2) v(vcm)',
@@ -93,20 +96,23 @@ def deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
         'resume',
         'rusage totiter traniter tranpoints',
         'wrdata search.txt v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchannel.v2) v(vcm)',
-        'destroy all',
-        'delete all',
-        'save v(xchannel.vt) v(xchannel.vp)',
-        # the motional branch is opened for the AC points, so that they see the bridge alone
-        *[f'alter {name} dc={value}' for name, (node, value) in supplies.items() if name != 'vcal'],
-        'alter vselect dc=1', 'alter rin r=1e12',
+        '.endc', '.end',
     ]
+    points = []
     for code, extra in [(code, 0) for code in codes] + [(code, EXTRA_FF) for code in extra_codes]:
-        body += [f'alter vcode{bit} dc={(code >> bit) & 1}' for bit in range(6)]
-        body += [f'alter ctest c={extra + 1e-21}', 'ac lin 1 5meg 5meg',
-                 'let q = (v(xchannel.vt)-v(xchannel.vp))/v(xchannel.vp)', 'let qr = real(q)', 'let qi = imag(q)',
-                 f'echo "point {code} {extra} $&qr $&qi" >> points.txt', 'destroy all']
-    body += ['.endc', '.end']
-    return '\n'.join(body) + '\n'
+        points.append(circuit + [
+            '.control',
+            'save v(xchannel.vt) v(xchannel.vp)',
+            # the motional branch is opened for the AC points, so that they see the bridge alone
+            *[f'alter {name} dc={value}' for name, (node, value) in supplies.items() if name != 'vcal'],
+            'alter vselect dc=1', 'alter rin r=1e12',
+            *[f'alter vcode{bit} dc={(code >> bit) & 1}' for bit in range(6)],
+            f'alter ctest c={extra + 1e-21}', 'ac lin 1 5meg 5meg',
+            'let q = (v(xchannel.vt)-v(xchannel.vp))/v(xchannel.vp)', 'let qr = real(q)', 'let qi = imag(q)',
+            f'echo "point {code} {extra} $&qr $&qi" >> points.txt',
+            '.endc', '.end',
+        ])
+    return '\n'.join(search) + '\n', ['\n'.join(point) + '\n' for point in points]
 
 
 def crossing(points, codes, extra_codes):
@@ -133,15 +139,15 @@ def main():
     folder, header, netlist = environment()
     cs_pf = float(os.environ['SIGNOFF_CS_PF'])
     vdd = float(os.environ['SIGNOFF_VDD'])
-    # Every analysis starts the controller's co-simulation again, and ngspice stops after about
-    # sixty of them, so the AC points take every other code.
     codes = list(range(0, 64, 2)) + [63]
     extra_codes = list(range(4, 64, 8))
     # the points go to a file of their own, since ngspice's notes can break into its log lines
     (folder / 'points.txt').unlink(missing_ok=True)
-    output = run_deck(folder, 'search', deck(header, netlist, folder, cs_pf, vdd, codes, extra_codes))
-    if 'Transient op started' in output:
-        raise SystemExit('an AC point took its operating point from the transient fallback')
+    search, point_decks = decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes)
+    run_deck(folder, 'search', search)
+    for index, point in enumerate(point_decks):
+        if 'Transient op started' in run_deck(folder, f'point_{index}', point):
+            raise SystemExit(f'AC point {index} took its operating point from the transient fallback')
 
     points = parse_points((folder / 'points.txt').read_text())
     if len(points) != len(codes) + len(extra_codes):

@@ -187,7 +187,7 @@ Trim high at 2.7 pF when cold
    With the shunted operating points the search at slow_cold trimmed 0.5 and 1.6 pF within 31 fF, but landed 2.9 codes above the balance at 2.7 pF (155 fF on the light-ELEM side). The held plates then sat up to 7 mV from V2 and the comparator kick added about -3 mV, so a small fall of V2 read as below the balance and kept the bit. With the calibration sample settled and the low-offset comparator it landed 58.7 fF high, and with the TIA and stage-2 changes of the same round 85.9 fF high, while every other element and corner is within 29 fF. The TIA in calibration crosses over at 11 to 14 MHz (see Calibration-mode crossover), lowest with the largest element, so at the read 18.5 ns after the pulse the wanted charge has not fully reached V2 while the motional charge grows with the square of the time. C_F raised in calibration, as the plan has it, is the fix that is not built.
 
 AC point that never returned
-   In the CI run of the five-cell register clock, the last AC point of mismatch sample 5 at typ started its operating point and printed nothing more for 42 minutes, until the bench's hour ended. Every AC point restarts the controller's co-simulation, which then reports that it cannot be reused, and ngspice is known to stop after about sixty such restarts. Run again alone, the same sample finished all its points in two minutes. The cause is not found, and the AC points still restart the co-simulation.
+   In the CI run of the five-cell register clock, the last AC point of mismatch sample 5 at typ started its operating point and printed nothing more for 42 minutes, until the bench's hour ended, and in the next CI run the nominal run at typ stopped the same way at its seventeenth point. Every AC point restarted the controller's co-simulation in the same ngspice, which then reported that it could not be reused. Run again alone, sample 5 finished all its points in two minutes, so the hang comes and goes. Each AC point now runs in an ngspice of its own on the same netlist, so that the co-simulation starts once in each and a mismatch sample draws the same devices as in its search.
 
 Layout
 ------
