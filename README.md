@@ -52,7 +52,7 @@ The TIA and the C_C array are drawn (layout/), and every bench that holds them s
 | residual before trim, starting code 32 (printed only) | | -1262, -166, 943 fF | -1441, -342, 777 fF | -1088, 1, 1104 fF | extracted core |
 | calibration done after RST_N (cal_time) | at most 1000 ns | 925 | 925 | 925 | extracted core |
 
-The calibration bench prints the residual's size for the row and its side beside it. Of the nine trims, those at typ with 0.5 and 2.7 pF and at slow_cold with 1.6 and 2.7 pF landed on the light-ELEM side. Seven of the eight mismatch samples at typ with 1.6 pF gave 20.0 to 36.1 fF. In sample 5 the last of the AC points that locate the balance did not return within the bench's hour, so residual_mismatch had no figure from this run. Sample 5 run again alone on the same commit (`signoff sim` of the calibration bench at typ with 1.6 pF and five samples, of which only the fifth was let finish) gave 1.1 fF. signoff/pending lists every row and part not met or not built, with the reason.
+The calibration bench prints the residual's size for the row and its side beside it. Of the nine trims, those at typ with 0.5 and 2.7 pF and at slow_cold with 1.6 and 2.7 pF landed on the light-ELEM side. Seven of the eight mismatch samples at typ with 1.6 pF gave 20.0 to 36.1 fF. In sample 5 the last of the AC points that locate the balance did not return within the bench's hour, so residual_mismatch had no figure from this run. Sample 5 run again alone on the same commit (`signoff sim` of the calibration bench at typ with 1.6 pF and five samples, of which only the fifth was let finish) gave 1.1 fF. Since commit 086aea3 each AC point runs in an ngspice of its own, which gave the same balance codes and residuals for the nominal run and sample 5 through `signoff sim`. That commit has not been through `.ci/run`. signoff/pending lists every row and part not met or not built, with the reason.
 
 The channel bursts at fast_hot, at fast_hot with 0.5 pF and at slow_cold with 2.7 pF missed their 1 dB after this round's changes to the comparator, the TIA, stage 2 and the register clock, where the earlier circuits gave 0.16, 0.57 and 0.82 dB. With the four-cell register clock and the other changes kept, `signoff sim` of the channel bench gave 1.466 dB at fast_hot with 0.5 pF and 2.146 dB at slow_cold with 2.7 pF, so the fifth delay cell is not the cause. Which of the other changes costs the tracking is not isolated yet.
 
