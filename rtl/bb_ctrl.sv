@@ -100,7 +100,7 @@ module bb_ctrl_logic (
     logic [2:0] bit_index;
     logic [5:0] trial_code;
     logic [6:0] search_level;
-    logic clamp, integrator_reset, hold_request, below;
+    logic clamp, integrator_reset, hold_request, below, tracking;
     logic [5:0] last_code;
     assign last_code = {trial_code[5:1], below};
 
@@ -114,6 +114,7 @@ module bb_ctrl_logic (
             clamp <= 1'b1;
             integrator_reset <= 1'b1;
             hold_request <= 1'b0;
+            tracking <= 1'b0;
             CAL_DONE <= 1'b0;
         end else begin
             clock_count <= clock_count + 1'b1;
@@ -121,6 +122,7 @@ module bb_ctrl_logic (
                 PRECHARGE: begin
                     if (!CAL_EN) begin
                         phase <= TRACK;
+                        tracking <= 1'b1;
                         clamp <= 1'b0;
                         integrator_reset <= 1'b0;
                         CAL_DONE <= 1'b1;
@@ -168,6 +170,7 @@ module bb_ctrl_logic (
                 end
                 RESTART: if (clock_count == RESTART_CLOCKS - 1) begin
                     phase <= TRACK;
+                    tracking <= 1'b1;
                     clamp <= 1'b0;
                     integrator_reset <= 1'b0;
                 end
@@ -177,7 +180,9 @@ module bb_ctrl_logic (
     end
 
     assign RST = reset || clamp;
-    assign CAL = CAL_EN && phase != TRACK;
+    // CAL reaches the register flops through the step selects within the same clock, so it
+    // comes from a flop that follows phase == TRACK rather than from a decode of phase.
+    assign CAL = CAL_EN && !tracking;
     // CRST is high under the clamp in either mode, so that stage 2 can take its reset from it
     assign CRST = RST || (CAL && integrator_reset);
     assign HOLD = hold_request;
@@ -185,33 +190,61 @@ module bb_ctrl_logic (
     assign CC = CAL_EN ? trial_code : CC_PIN;
 
     // tracking state as a thermometer
-    // Each bit is written as its own and-or of HI and LO, so that the comparators reach every
-    // flop through one complex gate. A shared up or down enable with a fanout of eight cost
-    // 0.6 ns at typical, half of the time between CLK and the register clock.
-    logic [6:0] lower, upper, next;
+    // The state and CAL settle soon after CLK, so each bit's value after a step up, after a step
+    // down and when held is formed from them alone, and HI and LO only choose among the three
+    // through two levels of o21ai (bb_ctrl_step). These gates and the state flops are kit cells,
+    // because synthesis of the same function put five levels between LO and the flops.
+    logic [6:0] lower, upper, raised, lowered, held;
     assign lower = {T[5:0], 1'b1};
     assign upper = {1'b0, T[6:1]};
+    assign raised = CAL ? search_level : lower | T;
+    assign lowered = CAL ? search_level : T & upper;
+    assign held = CAL ? search_level : T;
 
-    always_comb begin
-        for (int i = 0; i < 7; i++)
-            next[i] = (lower[i] && HI && !LO) || (T[i] && (upper[i] || HI || !LO));
+    // comparator receivers
+    // An inv_4 each keeps the load on a comparator latch near 12 fF and drives fourteen select inputs.
+    logic high_n, low_n;
+    sg13g2_inv_4 receive_high (.A(HI), .Y(high_n));
+    sg13g2_inv_4 receive_low (.A(LO), .Y(low_n));
+
+    // state flops
+    // A bit that resets to 1 is stored inverted and read from Q_N, because the kit flop resets
+    // to 0, so no inverter sits before D or after Q.
+    logic [6:0] step_next, unused_output;
+    for (genvar i = 0; i < 7; i++) begin : track
+        bb_ctrl_step #(.INVERTED(RESET_LEVEL[i])) step (
+            .HIGH_N(high_n), .LOW_N(low_n), .RAISED(raised[i]), .LOWERED(lowered[i]), .HELD(held[i]),
+            .NEXT(step_next[i])
+        );
+        if (RESET_LEVEL[i]) begin : inverted
+            sg13g2_dfrbp_1 register (.CLK(CLK_REGISTER), .RESET_B(!RST), .D(step_next[i]), .Q(unused_output[i]), .Q_N(T[i]));
+        end else begin : direct
+            sg13g2_dfrbp_1 register (.CLK(CLK_REGISTER), .RESET_B(!RST), .D(step_next[i]), .Q(T[i]), .Q_N(unused_output[i]));
+        end
     end
+
+    // step outputs and the calibration read
+    logic up_allowed_n, down_allowed_n, up_next, down_next, below_next;
+    sg13g2_nand2_1 allow_up (.A(low_n), .B(!CAL && !T[6]), .Y(up_allowed_n));
+    sg13g2_nor2_1 select_up (.A(high_n), .B(up_allowed_n), .Y(up_next));
+    sg13g2_nand2_1 allow_down (.A(high_n), .B(!CAL && T[0]), .Y(down_allowed_n));
+    sg13g2_nor2_1 select_down (.A(low_n), .B(down_allowed_n), .Y(down_next));
+    // below is held outside calibration and follows a lone LO in it, which as a step down of its
+    // complement fits bb_ctrl_step
+    bb_ctrl_step #(.INVERTED(1)) step_below (
+        .HIGH_N(high_n), .LOW_N(low_n), .RAISED(CAL || !below), .LOWERED(!CAL && !below), .HELD(CAL || !below),
+        .NEXT(below_next)
+    );
 
     always_ff @(posedge CLK_REGISTER or posedge RST) begin
         if (RST) begin
-            T <= RESET_LEVEL;
             UP <= 1'b0;
             DN <= 1'b0;
             below <= 1'b0;
-        end else if (CAL) begin
-            T <= search_level;
-            UP <= 1'b0;
-            DN <= 1'b0;
-            below <= LO && !HI;
         end else begin
-            T <= next;
-            UP <= HI && !LO && !T[6];
-            DN <= LO && !HI && T[0];
+            UP <= up_next;
+            DN <= down_next;
+            below <= below_next;
         end
     end
 
@@ -219,5 +252,34 @@ module bb_ctrl_logic (
     assign CODE[2] = T[3];
     assign CODE[1] = (T[1] && !T[3]) || T[5];
     assign CODE[0] = (T[0] && !T[1]) || (T[2] && !T[3]) || (T[4] && !T[5]) || T[6];
+
+endmodule
+
+// One state bit's next value from the inverted comparator outputs. RAISED follows a lone HI,
+// LOWERED a lone LO and HELD neither or both. The three must obey LOWERED <= HELD <= RAISED,
+// which lets each polarity be two levels of o21ai, and NEXT is the complement when INVERTED is set.
+module bb_ctrl_step #(
+    parameter bit INVERTED = 1'b0
+) (
+    input  logic HIGH_N,
+    input  logic LOW_N,
+    input  logic RAISED,
+    input  logic LOWERED,
+    input  logic HELD,
+    output logic NEXT
+);
+
+    logic first, second;
+    if (INVERTED) begin : inverted
+        // the next value with LO high and with LO low, each chosen by HI
+        sg13g2_o21ai_1 when_low (.A1(HIGH_N), .A2(!HELD), .B1(!LOWERED), .Y(first));
+        sg13g2_o21ai_1 when_not_low (.A1(HIGH_N), .A2(!RAISED), .B1(!HELD), .Y(second));
+        sg13g2_o21ai_1 select (.A1(LOW_N), .A2(first), .B1(second), .Y(NEXT));
+    end else begin : direct
+        // the complement with HI high and with HI low, each chosen by LO
+        sg13g2_o21ai_1 when_high (.A1(LOW_N), .A2(HELD), .B1(RAISED), .Y(first));
+        sg13g2_o21ai_1 when_not_high (.A1(LOW_N), .A2(LOWERED), .B1(HELD), .Y(second));
+        sg13g2_o21ai_1 select (.A1(HIGH_N), .A2(first), .B1(second), .Y(NEXT));
+    end
 
 endmodule
