@@ -1,7 +1,7 @@
 * feedback DAC and capacitive bridge
 .subckt bb_bridge VDDA VSS VCM VREFP VREFN T6 T5 T4 T3 T2 T1 T0 ELEM VP CC5 CC4 CC3 CC2 CC1 CC0 RC3 RC2 RC1 RC0 RST
 
-xdac VDDA VSS VREFP VREFN T6 T5 T4 T3 T2 T1 T0 RST ELEM VP bb_fbdac
+xdac VDDA VSS VREFP VREFN T6 T5 T4 T3 T2 T1 T0 RST ELEM VP CC5 CC4 CC3 bb_fbdac
 xcc VDDA VSS VCM VP CB CC5 CC4 CC3 CC2 CC1 CC0 RST bb_ccarray
 xrc CB VSS RC3 RC2 RC1 RC0 VDDA VSS bb_rcladder
 

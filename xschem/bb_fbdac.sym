@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -20 -80 80 {}
-L 4 80 -20 80 80 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDDA dir=inout}
 T {VDDA} 75 -6 0 1 0.15 0.15 {}
@@ -35,5 +35,14 @@ T {ELEM} 75 34 0 1 0.15 0.15 {}
 L 4 80 60 100 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=VP dir=inout}
 T {VP} 75 54 0 1 0.15 0.15 {}
-T {@symname} -40 85 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=CC5 dir=in}
+T {CC5} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=CC4 dir=in}
+T {CC4} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=CC3 dir=in}
+T {CC3} -75 114 0 0 0.15 0.15 {}
+T {@symname} -40 145 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}
