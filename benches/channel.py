@@ -9,27 +9,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import balance, channel_supplies, code_sources, environment, includes, run_deck, seed_operating_point  # noqa: E402
+from bench import balance, channel_supplies, code_sources, dac_step, environment, includes, run_deck, seed_operating_point  # noqa: E402
 
 TONE = 5e6
-FULL_SCALE = 0.028
 CLOCK = 200e6
 BAND = (3.125e6, 6.875e6)
 RECORD_START = 250e-9
-FIRST, SECOND = 50e-9, 650e-9
+FIRST, SECOND = 50e-9, 1250e-9
 SETTLE = 200e-9
 
 # the controller's power comes from this much of the first burst with the controller as kit cells
 CONTROLLER_SLICE = (100e-9, 200e-9)
 
 
-def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, tone=None):
-    """Two bursts, or with `tone` = (frequency, amplitude) one tone from the same start."""
+def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, full_scale, tone=None):
+    """Two bursts from full scale at the highest gain, or with `tone` = (frequency, amplitude) one tone from the same start."""
     scale = 2 ** (3 - gain_code)
     if tone is None:
         # full scale from the first burst, a quarter of it from the second, phase-continuous
-        sources = [f'vin1 src mid sin(0 {FULL_SCALE * scale} {TONE} {FIRST} 0 0)',
-                   f'vin2 mid 0 sin(0 {-0.75 * FULL_SCALE * scale} {TONE} {SECOND} 0 0)']
+        sources = [f'vin1 src mid sin(0 {full_scale * scale} {TONE} {FIRST} 0 0)',
+                   f'vin2 mid 0 sin(0 {-0.75 * full_scale * scale} {TONE} {SECOND} 0 0)']
     else:
         sources = [f'vin1 src 0 sin(0 {tone[1] * scale} {tone[0]} {FIRST} 0 0)']
     gain_pins = ['vdda' if gain_code & 2 else '0', 'vdda' if gain_code & 1 else '0']
@@ -72,13 +71,13 @@ def supply_power(folder, start, stop):
     return measure.average_power(time, columns[0::2], columns[1::2], start, stop)
 
 
-def record(folder, header, netlist, code, cs_pf, gain_code, vdd, cycles, level_db):
+def record(folder, header, netlist, code, cs_pf, gain_code, vdd, cycles, level_db, full_scale):
     """A long record of one coherent tone near 5 MHz, and its SNDR in band."""
     periods = round(TONE * cycles / CLOCK)
     frequency = periods * CLOCK / cycles
     stop = RECORD_START + cycles / CLOCK
-    amplitude = FULL_SCALE * 10 ** (level_db / 20)
-    run_deck(folder, 'record', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events', (frequency, amplitude)))
+    amplitude = full_scale * 10 ** (level_db / 20)
+    run_deck(folder, 'record', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events', full_scale, (frequency, amplitude)))
     time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
     instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
     state = measure.state_from_bits(sampled, vdd / 2)[instants > RECORD_START][-cycles:]
@@ -94,20 +93,28 @@ def main():
     vdd = float(os.environ['SIGNOFF_VDD'])
     cs_pf = float(os.environ.get('SIGNOFF_CS_PF', '1.6'))
     gain_code = int(float(os.environ.get('SIGNOFF_GAIN_CODE', '3')))
-    stop = float(os.environ.get('CHANNEL_STOP', '1.25e-6'))
+    stop = float(os.environ.get('CHANNEL_STOP', '2.45e-6'))
 
     crossing, unit_ff = balance(folder, header, netlist, cs_pf)
     code = int(np.floor(crossing))
     print(f'balance_code = {code}')
     print(f'bridge_residual_ff = {(crossing - code) * unit_ff:.2f}')
 
+    # Full scale is 3.5 DAC levels at V_IN, and a level at VP is one at V_IN because ELEM follows VP.
+    # The level falls as C_C grows and moves with the capacitor corner, so a fixed amplitude overdrove
+    # the loop wherever the level was small.
+    level = dac_step(folder, code)
+    full_scale = 3.5 * level
+    print(f'dac_level_mv = {level * 1e3:.3f}')
+    print(f'full_scale_mv = {full_scale * 1e3:.2f}')
+
     # a long SNDR record in place of the bursts, which no row of the sign-off asks for
     if 'CHANNEL_RECORD' in os.environ:
         record(folder, header, netlist, code, cs_pf, gain_code, vdd, int(os.environ['CHANNEL_RECORD']),
-               float(os.environ.get('SIGNOFF_LEVEL_DB', '0')))
+               float(os.environ.get('SIGNOFF_LEVEL_DB', '0')), full_scale)
         return
 
-    log = run_deck(folder, 'bursts', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events'))
+    log = run_deck(folder, 'bursts', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events', full_scale))
     seconds = re.search(r'^Transient analysis time = ([\d.]+)', log, re.M)
     if seconds:
         print(f'core_minutes_per_us = {float(seconds.group(1)) / 60 / (stop * 1e6):.2f}')
@@ -130,7 +137,7 @@ def main():
     analog, events_logic, *references_used = supply_power(folder, 100e-9, stop)
     slice_folder = folder / 'controller_slice'
     slice_folder.mkdir(exist_ok=True)
-    slice_deck = burst_deck(header, netlist, code, cs_pf, gain_code, CONTROLLER_SLICE[1], 'cells')
+    slice_deck = burst_deck(header, netlist, code, cs_pf, gain_code, CONTROLLER_SLICE[1], 'cells', full_scale)
     run_deck(slice_folder, 'slice', seed_operating_point(slice_folder, 'slice', slice_deck))
     controller = supply_power(slice_folder, *CONTROLLER_SLICE)[1]
     print(f'power_mw = {(analog + controller + sum(references_used)) * 1e3:.4f}')

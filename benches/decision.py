@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from bench import ROOT, balance, environment, run_deck, seed_operating_point  # noqa: E402
+from bench import ROOT, balance, dac_step, environment, run_deck, seed_operating_point  # noqa: E402
 from channel import burst_deck  # noqa: E402
 
 START, STOP = 60e-9, 260e-9
@@ -23,7 +23,8 @@ def main():
     logic_and_setup = json.loads((ROOT / 'build' / 'rtl' / 'bb_ctrl_timing.json').read_text())[liberty]['input_ns'] * 1e-9
 
     crossing, _ = balance(folder, header, netlist, 1.6)
-    deck = burst_deck(header, netlist, int(np.floor(crossing)), 1.6, 3, STOP, 'cells')
+    code = int(np.floor(crossing))
+    deck = burst_deck(header, netlist, code, 1.6, 3, STOP, 'cells', 3.5 * dac_step(folder, code))
     deck = deck.replace('save v(clk)', 'save v(xchannel.hi) v(xchannel.lo) v(up) v(dn) v(xchannel.xctrl.clk_register) v(clk)')
     deck = deck.replace('wrdata state.txt', 'wrdata decision.txt v(xchannel.hi) v(xchannel.lo) v(up) v(dn) v(xchannel.xctrl.clk_register)\nwrdata state.txt')
     run_deck(folder, 'decision', seed_operating_point(folder, 'decision', deck))

@@ -25,8 +25,12 @@ def run_deck(folder, name, text):
     deck = folder / f'{name}.sp'
     deck.write_text(text)
     log = folder / f'{name}.log'
+    # ngspice's notes on stderr could land inside an echoed line, so they follow the output instead
     with open(log, 'w') as handle:
-        result = subprocess.run(['ngspice', '-b', str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(['ngspice', '-b', str(deck)], cwd=folder, stdout=handle, stderr=subprocess.PIPE,
+                                text=True, errors='replace')
+    with open(log, 'a') as handle:
+        handle.write(result.stderr)
     output = log.read_text(errors='replace')
     fatal = [line for line in output.splitlines()
              if re.search(r'^\s*(Error|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open', line, re.I)]
@@ -144,8 +148,8 @@ def balance_deck(header, netlist, cs_pf, points):
     ]
     for code, extra in points:
         body += [f'alterparam code={code}', f'alterparam ctest={extra}', 'reset', 'ac lin 1 5meg 5meg',
-                 'let q = (v(vt)-v(vp))/v(vp)', 'let qr = real(q)', 'let qi = imag(q)',
-                 f'echo "point {code} {extra} $&qr $&qi"', 'destroy all']
+                 'let q = (v(vt)-v(vp))/v(vp)', 'let qr = real(q)', 'let qi = imag(q)', 'let drive = mag(v(vp))',
+                 f'echo "point {code} {extra} $&qr $&qi"', f'echo "drive {code} {extra} $&drive"', 'destroy all']
     body += ['.endc', '.end']
     return '\n'.join(body) + '\n'
 
@@ -158,6 +162,17 @@ def parse_points(output):
             code, extra, real, imag = match.groups()
             points[(int(float(code)), float(extra))] = complex(float(real), float(imag))
     return points
+
+
+def dac_step(folder, code, span=DAC_SPAN):
+    """One DAC level at VP with C_C at `code`, from the fine balance search's AC points.
+
+    Those decks drive all seven units from VREFP, so one level is a seventh of VP's response."""
+    for line in (folder / 'balance_fine.log').read_text().splitlines():
+        match = re.match(r'drive (\S+) (\S+) (\S+)$', line.strip())
+        if match and int(float(match.group(1))) == code and float(match.group(2)) == 0:
+            return span * float(match.group(3)) / 7
+    raise SystemExit(f'the fine balance search printed no DAC drive at code {code}')
 
 
 def balance(folder, header, netlist, cs_pf):
