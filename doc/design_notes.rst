@@ -34,10 +34,16 @@ Wrong-way dip of VT after a DAC step
    A one-level DAC step first moved VT the wrong way by up to 1.6 mV for about 5 ns, so V2 rose before it fell and step_sign_first failed at typ and fast_hot. The step moves both TIA inputs in common mode, and the current that this leaves in both cascodes reaches OUT at once through MC2 but through the diode mirror only after its pole. The follower that sets the cascode gate from INP and a slow tail replica made that current larger and longer, and the extracted load on the mirror made it worse (-1.6 mV against -0.45 mV on the schematic). Low-passing the tail replica made the dip deeper (-2.9 mV). The replica is now two fifths of the PMOS inputs, the mirror is 2.5 by 1 um, and a 200 kohm rhigh holds the follower's gate back by a few ns. VT now rises from the first nanosecond at every corner. A 3 by 1 um mirror made the balance operating point fail at slow_cold.
 
 Step sign at slow_cold set outside the TIA
-   At slow_cold VP moves 2.3 ns after the clock edge and first dips by 5 mV the wrong way through the DAC inverters. With VT forced to follow VP exactly, V2 still stands 4.7 mV above its start at the next edge, so the TIA alone cannot meet step_sign_first there. The figure depends on the DAC timing and feedthrough, stage 2's speed and the quantizer's falling-edge kick.
+   At slow_cold VP moves 2.3 ns after the clock edge and first dips by 5 mV the wrong way through the DAC inverters. With VT forced to follow VP exactly, V2 still stands 4.7 mV above its start at the next edge, so the TIA alone cannot meet step_sign_first there. The figure depends on the DAC timing and feedthrough, stage 2's speed and the quantizer's falling-edge kick, which lifts V2 by about 25 mV at the falling edge, just as the DAC moves. Three attempts are recorded. The TIA that follows VP from the first nanosecond gave -2.40 mV. VT forced onto VP gave -4.66 mV. With the shorter input logic (see Controller) the register clock could lose its fifth delay cell, which moved the DAC to 2.29 ns after the edge and gave -1.91 mV, so the fifth cell was kept. Only 2.5 ns are left between the DAC step and the next edge there, and a DAC launched from the comparator latches rather than the register is the change left.
 
 Calibration-mode crossover
-   In calibration the TIA's loop gain is about Gm C_F/(w(C1 C2 + C_F(C1 + C2))), with Gm near 1.0 mS through the 13 uA cascodes, C2 near 2.3 pF at ELEM besides C_F (mostly C_FB- and C_S) and C1 near 0.5 pF at VT (mostly stage 2's input capacitor at 24 dB). That gives 11 to 14 MHz, against the 50 MHz that a read 18.5 ns after the pulse would like. A 0.6 pF C_F in calibration would give about 34 MHz, stage 2 at a low gain during the search about 31 MHz, and both about 53 MHz. Neither is built.
+   In calibration the TIA's loop gain is about Gm C_F/(w(C1 C2 + C_F(C1 + C2))), with Gm near 1.0 mS through the 13 uA cascodes, C2 near 2.3 pF at ELEM besides C_F (mostly C_FB- and C_S) and C1 near 0.5 pF at VT (mostly stage 2's input capacitor at 24 dB). That gives 11 to 14 MHz, against the 50 MHz that a read 18.5 ns after the pulse would like. A 0.6 pF C_F in calibration would give about 34 MHz, stage 2 at a low gain during the search about 31 MHz, and both about 53 MHz. The larger C_F was built and trimmed worse (see below).
+
+C_F raised in calibration trimmed further to the light side
+   With 0.47 pF switched in beside C_F while CAL is high, and a matched copy on VP, the calibration loop crossed over at 26 to 34 MHz instead of about 13 MHz. The search then trimmed 428 fF light at slow_cold with 2.7 pF and 134 fF light at typ with 1.6 pF, against 85.9 and 28.2 fF with C_F alone. The DAC step drags VT through C_F by 3.9 mV with 0.13 pF and 10 mV with 0.6 pF, and the part that has not decayed at the read grows with C_F faster, counted in fF, than the faster loop removes it. A single-trial deck of the TIA, stage 2 and bridge gave the same trend for switches of 16 to 128 um. Calibration keeps C_F at 0.13 pF.
+
+Switch junctions of a calibration capacitor moved the balance
+   With the switch of the added capacitor between OUT and the capacitor, its junctions loaded INN only in normal mode, while those of the copy's switch loaded VP only in calibration. That moved the search up to 3 codes towards heavy ELEM with 64 um switches, so wider switches only looked better. A switch across part of C_F belongs on the INN side, as the copy's sits on INP, so that both load alike in both modes.
 
 Stage 2
 -------
@@ -148,7 +154,10 @@ Channel
 -------
 
 Channel tracking lost at the ends of the corners
-   After this round's comparator, TIA, stage-2 and register clock changes, the channel's tracking error rose to 1.025 dB at fast_hot, 1.448 dB at fast_hot with 0.5 pF and 1.335 dB at slow_cold with 2.7 pF, from 0.16, 0.57 and 0.82 dB. Going back to the four-cell register clock gave 1.466 and 2.146 dB at the two element ends, so the fifth delay cell is not the cause. The comparator's kick on V2 rose from 19 to 46 mV at fast_hot, and the TIA now carries the DAC step to VT within a nanosecond, so the direct path at the first edge grew from -0.02 to 0.13 levels at fast_hot. Neither has been tried on its own yet. The 1024-clock record at typ gave 44.57 dB at 0 dBFS on these circuits, against 47.75 dB on those of commit 51a4f1b.
+   After the round that brought the low-offset comparator, the faster TIA, the stage-2 reset switch and the fifth delay cell, the tracking error rose to 1.025 dB at fast_hot, 1.448 dB at fast_hot with 0.5 pF and 1.335 dB at slow_cold with 2.7 pF, from 0.16, 0.57 and 0.82 dB. Going back to the four-cell register clock gave 1.466 and 2.146 dB at the two element ends. Putting back the earlier comparator, TIA or stage 2 alone gave 0.79, 1.13 and 0.51 dB at fast_hot and 0.52, 0.71 and 0.69 dB with 0.5 pF, so no one block carried the loss. Over the 400 ns windows of those bursts, the tone estimate at 2.5, 7.5 and 10 MHz came to 0.04 to 0.17 levels, up to a fifth of the quarter-scale tone, so the figures moved by tenths of a dB between circuits that differ little. The cause was the bench (see below).
+
+Bursts above full scale where the DAC level is small
+   The channel bench drove every corner and element with 28 mV, the full scale of a 1.6 pF element at typ. Full scale is 3.5 DAC levels at V_IN, and the level at VP was 7.10 mV at fast_hot and 6.11 mV at slow_cold with 2.7 pF against 7.9 mV at typ, so those bursts were 13 and 31 % above full scale and clipped the state at the rails. The bench now takes the level from the balance search's AC points at the trimmed code and sets each burst from it, and the bursts last 1.2 us each, as the plan has them, which puts five tone periods in each window. On the circuits of this round's start this gave 0.940 dB at fast_hot, 0.946 dB at fast_hot with 0.5 pF, 0.689 dB at slow_cold with 2.7 pF and 0.141 dB at slow_cold at 6 dB. At fast_hot the full-scale tone is still 0.94 dB short of four times the quarter-scale one, with 12 % of clocks at a rail.
 
 Controller
 ----------
@@ -160,7 +169,13 @@ Register clock short of the low-offset comparator
    The low-offset comparator decides 0.2 ns later near mid-range at slow_cold. With four delay cells the register edge came 1.88 to 1.91 ns after CLK there, and the decision bench left -0.24 ns between the latest decision with its input logic and setup (0.91 ns on the kit's slow Liberty) and that edge, although no clock was registered late. A fifth, shorter delay cell (dlygate4sd2) moves the edge to 2.14 to 2.18 ns and leaves 0.17 ns.
 
 Shared step enable on the critical path
-   Synthesis gave the comparator outputs one up or down enable with a fanout of eight, 0.63 ns from HI to the flops at typical. Each thermometer bit is now written as its own and-or term of HI, LO and its neighbours, which gives 0.30 ns. Neither figure includes the flop's setup.
+   Synthesis gave the comparator outputs one up or down enable with a fanout of eight, 0.63 ns from HI to the flops at typical. Each thermometer bit was then written as its own and-or term of HI, LO and its neighbours, which gave 0.30 ns. Neither figure includes the flop's setup. Those terms have since given way to candidates formed from the state (see Comparator outputs five levels from the register flops).
+
+Comparator outputs five levels from the register flops
+   With the later TIA and stage 2 the decision bench left -0.017 ns at slow_cold, with the latest decision 1.26 ns after CLK against a register edge at 2.15 ns. Synthesis took LO through a nor2b with a fanout of six, a nand2b, an a22oi, an o21ai and the calibration select, 0.91 ns with setup on the slow Liberty. Each state bit's value after a step up, a step down and a hold is now formed from the state and CAL alone, and HI and LO choose among them through an inv_4 receiver and two levels of o21ai into kit flops. The input logic with setup is 0.55 ns on the slow Liberty, and the bench leaves 0.46 ns at slow_cold. The new gate netlist matched the old one over 800,000 random clocks in Icarus, with resets, calibration and comparator changes within a clock.
+
+CAL late through the step selects
+   With CAL ahead of the step selects, its decode from the phase register reached the register flops 0.09 ns before setup on the fast Liberty. CAL now comes from a flop that is set with the tracking phase, which leaves 0.39 ns.
 
 XSPICE instances shrank every time step
    The controller as a d_cosim of its synthesised netlist halved the cost of a Newton iteration but took 2.4 times the time points under gear. One adc_bridge on a static node did the same to the all-transistor channel (2949 to 7269 points on a 120 ns slice), and trtol changed nothing, so the extra points do not come from the bridged edges. Trapezoidal steps took 5277 points, so the event-model runs use trapezoidal integration, at about half the time of the all-transistor slice under gear.
@@ -184,7 +199,7 @@ AC balance points without effect at slow_cold
    The calibration bench finds the balance crossing with AC points after the search, in the same run so that a mismatch sample's C_C units are the ones searched. At slow_cold every point's operating point fell back to ngspice's transient one, which had not settled, and C_C had no effect on the bridge, so no residual was measured there (see Operating point lost at slow_cold).
 
 Trim high at 2.7 pF when cold
-   With the shunted operating points the search at slow_cold trimmed 0.5 and 1.6 pF within 31 fF, but landed 2.9 codes above the balance at 2.7 pF (155 fF on the light-ELEM side). The held plates then sat up to 7 mV from V2 and the comparator kick added about -3 mV, so a small fall of V2 read as below the balance and kept the bit. With the calibration sample settled and the low-offset comparator it landed 58.7 fF high, and with the TIA and stage-2 changes of the same round 85.9 fF high, while every other element and corner is within 29 fF. The TIA in calibration crosses over at 11 to 14 MHz (see Calibration-mode crossover), lowest with the largest element, so at the read 18.5 ns after the pulse the wanted charge has not fully reached V2 while the motional charge grows with the square of the time. C_F raised in calibration, as the plan has it, is the fix that is not built.
+   With the shunted operating points the search at slow_cold trimmed 0.5 and 1.6 pF within 31 fF, but landed 2.9 codes above the balance at 2.7 pF (155 fF on the light-ELEM side). The held plates then sat up to 7 mV from V2 and the comparator kick added about -3 mV, so a small fall of V2 read as below the balance and kept the bit. With the calibration sample settled and the low-offset comparator it landed 58.7 fF high, and with the TIA and stage-2 changes of the same round 85.9 fF high, while every other element and corner is within 60 fF. After the DAC step ELEM stays about 0.9 mV below VP from 25 to 118 ns, so the read 18.5 ns after the pulse sees the TIA's slow recovery as well as the bridge, and a single-trial deck puts that read 2.5 codes light at slow_cold with 2.7 pF. Three attempts are recorded. Settling the calibration sample and the low-offset comparator gave 58.7 fF. C_F raised in calibration gave 428 fF (see Bias and TIA). The same capacitor switched from the OUT side looked better in the single-trial deck only because its junctions moved the balance. A later read helps only in part, since the offset falls to about one code by 58 ns with the motional branch open while the motional charge grows with the square of the time. The row stays open at 85.9 fF, and a TIA whose output recovers within a few ns of the pulse is the remedy left.
 
 AC point that never returned
    In the CI run of the five-cell register clock, the last AC point of mismatch sample 5 at typ started its operating point and printed nothing more for 42 minutes, until the bench's hour ended, and in the next CI run the nominal run at typ stopped the same way at its seventeenth point. Every AC point restarted the controller's co-simulation in the same ngspice, which then reported that it could not be reused. Run again alone, sample 5 finished all its points in two minutes, so the hang comes and goes. Each AC point now runs in an ngspice of its own on the same netlist, so that the co-simulation starts once in each and a mismatch sample draws the same devices as in its search.
