@@ -39,8 +39,11 @@ def deck(header, netlist, code):
         '+ trim5 trim4 trim3 trim2 trim1 trim0 vddd 0 bb_ctrl',
 
         # The bridge starts from its operating point with its reset clamp off, so that the
-        # half-unit step at the clamp's release does not ring into the measurement.
-        'xbridge vdda 0 vcm vrefp vrefn t6 t5 t4 t3 t2 t1 t0 elem vp cc5 cc4 cc3 cc2 cc1 cc0 0 0 0 0 0 bb_bridge',
+        # half-unit step at the clamp's release does not ring into the measurement. It takes the
+        # code from the pins, which the controller passes on outside calibration, because the event
+        # model holds its outputs at 0 through the operating point, and a C_FB part that the code
+        # connects afterwards would kick VP, which the unclamped bridge keeps for microseconds.
+        'xbridge vdda 0 vcm vrefp vrefn t6 t5 t4 t3 t2 t1 t0 elem vp ccpin5 ccpin4 ccpin3 ccpin2 ccpin1 ccpin0 0 0 0 0 0 bb_bridge',
         'xquant vdda vddd 0 v2 vcm vqp vqn clk rst cal hold code2 code1 code0 quant_hi quant_lo bb_quantizer',
         'vin src 0 0',
         'xelement src elem 0 bvd_element cs=1.6p',
