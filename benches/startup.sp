@@ -35,9 +35,9 @@ xchannel elem vdda vddd 0 vcm vrefp vrefn vqp vqn clk rst_n 0 cc5 0 0 0 0 0 0 0 
 + up dn code2 code1 code0 cal_done trim5 trim4 trim3 trim2 trim1 trim0 baker_bridge
 
 .options method=gear reltol=1e-4
-* A 10 ns step limit stopped the run at slow_cold 434 ns in, as the controller's cells
-* switch on the rising supply.
-.tran 1n 2.5u 0 2n uic
+* Step limits of 10 and then 2 ns stopped the run at slow_cold 434 and 492 ns in, on VCM, as
+* the controller's cells switch on the rising supply.
+.tran 1n 2.5u 0 1n uic
 .meas tran vp_at_release find v(xchannel.vp) at=2.45u
 .meas tran vcm_at_release find v(vcm) at=2.45u
 .meas tran vp_error_mv param='1000*abs(vp_at_release-vcm_at_release)'
