@@ -139,7 +139,16 @@ Feedback DAC and bridge
 -----------------------
 
 Pads that held k_d slowed the TIA
-   The DAC step at VP follows C_FB/(C_FB + C_C + C_P), so k_d spans about 2:1 over C_S of 0.5 to 2.7 pF. Pads of 1.6 and 0.8 pF on both arms, switched in while C_C bits 5 and 4 are off, with 350 fF units, held k_d at 7.4 to 8.5 mV over all three elements at typ. They also put 5 to 6 pF on ELEM at every code, which halved the TIA's feedback factor and its follow of VP. At slow_cold with C_S of 2.7 pF the state then swung from rail to rail through the quarter-scale burst (tracking error 1.46 dB), while the 200 fF arms without pads gave 0.30 dB there and 0.01 dB at 0.5 pF. The plan's loop estimate with the loaded ELEM node fell from 51 to 11 dB at 300 MHz of TIA bandwidth. The arms are back at 200 fF without pads, and k_d is not held over the trim range.
+   The DAC step at VP follows C_FB/(C_FB + C_C + C_P), so k_d spans about 2:1 over C_S of 0.5 to 2.7 pF. Pads of 1.6 and 0.8 pF on both arms, switched in while C_C bits 5 and 4 are off, with 350 fF units, held k_d at 7.4 to 8.5 mV over all three elements at typ. They also put 5 to 6 pF on ELEM at every code, which halved the TIA's feedback factor and its follow of VP. At slow_cold with C_S of 2.7 pF the state then swung from rail to rail through the quarter-scale burst (tracking error 1.46 dB), while the 200 fF arms without pads gave 0.30 dB there and 0.01 dB at 0.5 pF. The plan's loop estimate with the loaded ELEM node fell from 51 to 11 dB at 300 MHz of TIA bandwidth. The arms went back to 200 fF without pads.
+
+Arms scaled from the trimmed code
+   With fixed 200 fF arms the DAC level at VP ran from 0.74 to 1.50 times its nominal over C_S of 0.5 to 2.7 pF. Each level now has a 78 fF base part and parts of 41, 92 and 141 fF that CC3, CC4 and CC5 connect through transmission gates, equally in both arms, and the half unit is split the same way. k_d stays within 13 % at every corner (kd_spread), and an off part floats, so ELEM carries about 0.6 pF of C_FB- with a 0.5 pF element instead of 1.5 pF.
+
+C_FB parts connected after the operating point
+   In the step deck the bridge runs without its clamp, and it took the C_C code from the event-model controller, which holds its outputs at 0 through the operating point. The C_FB parts that the code connects a moment later came in floating and kicked VP, which sits on 1 Mohm, so stage 2 stayed at its rail and the step rows failed at every corner in the first clean-clone run of the scaled arms. The deck now gives the bridge the code from its pins. In the channel the controller connects every part while the clamp holds VP, and again before tracking starts after a search.
+
+Wider reference inverter deepened the kick
+   A reference inverter of 48 and 18 um, sized for the largest code, raised the kick at VP from 6.7 to 7.9 mV and the tracking error at typ from 0.085 to 0.626 dB. It is back at 32 and 12 um.
 
 Reference inverter too weak at the highest gain
    At the highest gain VREFP and VREFN sit only 64 mV from VCM, so the reference inverter's PMOS sees a gate drive of about VDD/2. A 6 um PMOS had 12 kohm at slow_cold and settled 0.4 pF to 96 % only 2.8 ns after the step at typical. The reference inverter is now 32 um PMOS and 12 um NMOS, near 350 ohm at typical, and settles to 1 % within 1.1 ns.
@@ -148,7 +157,7 @@ VP half a level off centre after reset
    While reset clamps VP to VCM the state is y = 3, so after reset VP sat at VCM for y = 3 instead of y = 3.5, and the channel runs showed the state pinned at 0 for ten clocks in each negative half of a full-scale burst. A half unit of 100 fF on each arm is held at VREFP during reset and falls to VREFN at its release, which centres VP.
 
 Start-up run stopped at slow_cold
-   The start-up deck stopped with a time step too small at 434 ns on VCM, as the controller's cells switch on a 0.47 V supply. The step limit is now 2 ns instead of 10 ns, and the run completes with VP 4.4 mV from VCM at the release.
+   The start-up deck stopped with a time step too small at 434 ns on VCM, as the controller's cells switch on a 0.47 V supply. A step limit of 2 ns instead of 10 ns let the run complete with VP 4.4 mV from VCM at the release. With the scaled C_FB arms it stopped again, at 492 ns, and the limit is now 1 ns. A tighter charge and current tolerance at 2 ns also got it through, with the same figure.
 
 Channel
 -------
@@ -158,6 +167,9 @@ Channel tracking lost at the ends of the corners
 
 Bursts above full scale where the DAC level is small
    The channel bench drove every corner and element with 28 mV, the full scale of a 1.6 pF element at typ. Full scale is 3.5 DAC levels at V_IN, and the level at VP was 7.10 mV at fast_hot and 6.11 mV at slow_cold with 2.7 pF against 7.9 mV at typ, so those bursts were 13 and 31 % above full scale and clipped the state at the rails. The bench now takes the level from the balance search's AC points at the trimmed code and sets each burst from it, and the bursts last 1.2 us each, as the plan has them, which puts five tone periods in each window. On the circuits of this round's start this gave 0.940 dB at fast_hot, 0.946 dB at fast_hot with 0.5 pF, 0.689 dB at slow_cold with 2.7 pF and 0.141 dB at slow_cold at 6 dB. At fast_hot the full-scale tone is still 0.94 dB short of four times the quarter-scale one, with 12 % of clocks at a rail.
+
+Balance search lost a point to an ngspice note
+   A balance search at slow_cold stopped with too few results, because a note that ngspice wrote on stderr about gmin stepping landed inside an echoed point line, which the bench had merged with stdout. The benches now write stderr after the output in each log.
 
 Controller
 ----------

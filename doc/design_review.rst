@@ -41,12 +41,12 @@ First review
      - k_d, and with it L0, moves by 2:1 over C_S of 0.5 to 2.7 pF and by 13 % more at slow_cold.
      - breaks sndr
      - The operating point was moved to hold 48 dB over k_d of +/- 20 %, and k_d must be held within 20 % across the trim range.
-     - Open, listed as ``kd_scaling`` (second review, case 1). The model rows at 0.5 and 2.7 pF are not built yet.
+     - The C_FB parts of both arms switch with CC5 to CC3 (second review, case 1), and row ``kd_spread`` holds k_d within 13 % at every corner. The model rows at 0.5 and 2.7 pF are not built yet.
    * - DR-6
      - The calibration read sees TIA lag, motional charge and ring rather than the 25 fF signal.
      - breaks residual, cal_time
      - Charge-amplifier mode during the trials, alternating one to two clock pulses, a read within about 7 ns and trials spaced by one ring half period.
-     - Bench ``calibration``: the TIA keeps its 0.13 pF C_F with a copy on VP and is reset before each trial, and the read comes 18.5 ns after a four-clock pulse. C_F is not raised in calibration, so the TIA's loop crosses over at 11 to 14 MHz (design notes). Rows ``residual``, ``residual_mismatch`` and ``cal_time``.
+     - Bench ``calibration``: the TIA keeps its 0.13 pF C_F with a copy on VP and is reset before each trial, and the read comes 18.5 ns after a four-clock pulse. C_F raised in calibration was built and trimmed further to the light side, so C_F stays at 0.13 pF and the TIA's loop crosses over at 11 to 14 MHz (design notes). Rows ``residual``, ``residual_mismatch`` and ``cal_time``.
    * - DR-7
      - VP starts up through 1 Mohm with no precharge and sits 0.2 to 0.3 V low during calibration.
      - breaks function at start-up
@@ -56,7 +56,7 @@ First review
      - The loop's sign was not written down, and one wrong choice latches the loop at a rail.
      - breaks function
      - Exactly one inversion, in stage 2.
-     - ``step_response`` rows ``step_sign_first`` and ``step_sign_late``. The first is met at typ and fast_hot since the TIA follows VP from the first nanosecond, and is still open at slow_cold, where the DAC inverters' feedthrough and delay set it.
+     - ``step_response`` rows ``step_sign_first`` and ``step_sign_late``. The first is met at typ and fast_hot since the TIA follows VP from the first nanosecond, and is still open at slow_cold after three recorded attempts, where the DAC moves 2.5 ns after the edge and first dips through its inverters (design notes).
    * - DR-9
      - A current-reuse input stage with two tails does not fit 1.08 V at ss and -40 C.
      - breaks tia_pm, channel at slow_cold
@@ -91,7 +91,7 @@ A second reading of the plan and the specification, with no simulation, raised f
      - The DAC step at VP follows C_FB/(C_FB + C_C + C_P), so a correctly trimmed 0.5 pF element gets about 1.6 times the nominal loop gain and a 2.7 pF element about 0.75 times. The calibration bench's balance codes (about 10, 32 and 54 for 0.5, 1.6 and 2.7 pF at typical) confirm the spread.
      - breaks sndr at the ends of the C_S range
      - Scale the C_FB unit in both arms from the top bits of the trimmed code.
-     - Open, listed as ``kd_scaling``. Pads on both arms held k_d within 8 % but loaded ELEM and made the loop swing from rail to rail at slow_cold, so they were taken out again (design notes). Row ``channel_cs_ends`` runs bursts at 0.5 and 2.7 pF at every corner.
+     - Each level has a 78 fF base part on each arm and parts of 41, 92 and 141 fF that CC3, CC4 and CC5 connect equally on both arms, so an element of 0.5 pF keeps ELEM light. Row ``kd_spread`` (k_d at the balance codes of 0.5, 1.6 and 2.7 pF) gives at most 13 % at every corner. Pads on both arms, tried first, loaded ELEM and were taken out (design notes). Row ``channel_cs_ends`` runs bursts at 0.5 and 2.7 pF at every corner.
    * - 2
      - At the 6 dB setting VP swings VCM +/- 0.22 V at full scale, beyond the input range of a one-tail current-reuse stage at 1.08 V and -40 C.
      - breaks channel at slow_cold, 6 dB
@@ -130,7 +130,7 @@ The channel of the first landing was run on a copy with other elements, gains an
    * - DR-12
      - The register clock came 0.76 ns after CLK at typical, before a fifth of the decisions and their logic, so the loop delay depended on the data and UP and DN were not the steps fed back.
      - breaks sndr, channel
-     - The state, UP and DN are registered on CLK delayed by five kit delay cells, and each thermometer bit is written as one and-or term of the comparator outputs. The fifth cell came with the low-offset comparator, whose decisions near mid-range are 0.2 ns slower at slow_cold.
+     - The state, UP and DN are registered on CLK delayed by five kit delay cells. Each state bit's values after a step up, a step down and a hold are formed from the state, and the comparator outputs choose among them through a receiver and two gate levels. The fifth cell came with the low-offset comparator, whose decisions near mid-range are 0.2 ns slower at slow_cold.
      - Bench ``decision`` (controller as kit cells, every corner), rows ``decision_late`` and ``decision_margin``. The quantizer bench prints decision time down to 0.1 mV, row ``quantizer_decision``.
    * - DR-13
      - Four of fourteen long whole-channel runs stopped with a time step too small at VCM.
@@ -140,7 +140,7 @@ The channel of the first landing was run on a copy with other elements, gains an
    * - DR-14
      - A full-scale tone held the state at a rail for 20 to 40 ns of every half period.
      - breaks sndr
-     - DR-12 fixed. The channel bench prints the share of clocks at a rail (``rail_share``).
+     - DR-12 fixed. The channel bench sets its bursts from the DAC level at the trimmed code, so that full scale is 3.5 levels at every corner and element, and prints the share of clocks at a rail (``rail_share``).
      - The model rows are not built yet. The transistor records of ``make sndr-record`` are in the README.
    * - DR-15
      - A microsecond of the whole channel cost about 20 core-minutes, two thirds of it in the kit-cell controller.

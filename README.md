@@ -16,51 +16,51 @@ Baker-Bridge is one receive channel of an ultrasonic inspection chip whose 5 MHz
                                      +---------------- T[6:0] (thermometer of y) ----------------- bb_ctrl -- UP, DN, CODE[2:0]
 ```
 
-The tracking quantizer compares V2 with two thresholds that follow the 3-bit state y, and the controller steps y by at most one level a clock. It registers each decision on CLK delayed by five kit delay cells, 2.14 to 2.18 ns at slow_cold, so UP and DN are the steps that the DAC received. A higher y raises VP, and stage 2 is the loop's one inversion. The constant-gm bias bb_bias feeds the TIA and stage 2.
+The tracking quantizer compares V2 with two thresholds that follow the 3-bit state y, and the controller steps y by at most one level a clock. It registers each decision on CLK delayed by five kit delay cells, 2.14 to 2.18 ns at slow_cold, so UP and DN are the steps that the DAC received. A higher y raises VP, and stage 2 is the loop's one inversion. The C_FB parts of both DAC arms follow the three upper bits of the C_C code, so the DAC level at VP stays within 13 % over elements of 0.5 to 2.7 pF. The constant-gm bias bb_bias feeds the TIA and stage 2.
 
-With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. C_F is not raised during the search, so the TIA's calibration loop is slower than the plan's (see Results).
+With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. C_F keeps its 0.13 pF during the search, because a larger C_F in calibration trimmed further from the balance (design notes).
 
 ## Results
 
-The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. Every figure below comes from one run, `.ci/run` on a clean clone of commit 67578f2 with an empty HOME (both configurations, 82 minutes of wall time). The core configuration ended in SIGNOFF PASS. The models configuration ended in SIGNOFF FAIL only because signoff/pending did not yet list the rows that this run found missed and still listed cal_time, which it found met, and the list was brought up to date from this run afterwards.
+The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. Unless a row says otherwise, every figure below comes from one run, `.ci/run` on a clean clone of commit 1541187 with an empty HOME (both configurations, 108 minutes of wall time). The core configuration ended in SIGNOFF PASS. The models configuration ended in SIGNOFF FAIL on three rows that the commits after it mend or list. The step deck gave the bridge its C_C code from the event-model controller, which holds it at 0 through the operating point, so both step rows failed at every corner (c128cbe, see the design notes). The startup deck stopped at slow_cold with a time step too small on VCM (commit f2c1582 halves its step limit). channel_cs_ends at fast_hot with 0.5 pF was listed as not yet known and is now on signoff/pending with its figure. The step and startup figures below come from `signoff sim` of those benches at each corner on the mended decks.
 
 | Row | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| bitstream tone tracks a 0 and -12 dBFS burst (channel_typ, channel) | at most 1 dB | 0.065 | 0.241 | 1.025 | extracted core |
-| bursts with C_S of 0.5 and 2.7 pF (channel_cs_ends) | at most 1 dB | 0.219, 0.642 | 0.432, 1.335 | 1.448, 0.458 | extracted core |
-| full scale at the 6 dB setting (channel_6db) | at most 1 dB | | 0.047 | | extracted core |
-| power, whole channel with references (power, typ only) | at most 1.5 mW | 1.066 | | | extracted core |
-| TIA noise at 5 MHz, C_C at code 63, .noise estimate (noise) | at most 2 pA/rtHz | 1.177 | 1.187 | 1.296 | extracted TIA |
-| TIA phase margin at cc_code 0 and 63 (tia_pm) | at least 55 deg | 85.9, 81.5 | 87.5, 85.2 | 82.3, 78.0 | extracted core |
+| bitstream tone tracks a 0 and -12 dBFS burst (channel_typ, channel) | at most 1 dB | 0.006 | 0.789 | 0.750 | extracted core |
+| bursts with C_S of 0.5 and 2.7 pF (channel_cs_ends) | at most 1 dB | 0.449, 0.237 | 0.356, 0.362 | 1.052, 0.736 | extracted core |
+| full scale at the 6 dB setting (channel_6db) | at most 1 dB | | 0.117 | | extracted core |
+| DAC level spread over 0.5 to 2.7 pF at the balance codes (kd_spread) | at most 20 % | 10.5 | 12.6 | 12.0 | extracted core |
+| power, whole channel with references (power, typ only) | at most 1.5 mW | 1.072 | | | extracted core |
+| TIA noise at 5 MHz, C_C at code 63, .noise estimate (noise) | at most 2 pA/rtHz | 1.392 | 1.436 | 1.510 | extracted TIA |
+| TIA phase margin at cc_code 0 and 63 (tia_pm) | at least 55 deg | 84.2, 81.0 | 88.5, 83.5 | 80.2, 77.5 | extracted core |
 | core alone, phase margin at cc_code 0 and 63 (core_pm) | at least 55 deg | 79.1, 77.7 | 80.5, 81.2 | 76.8, 74.8 | extracted core |
-| TIA phase margin in calibration mode at C_S = 0.5 pF (tia_cal_pm) | at least 55 deg | 98.8 | 100.2 | 97.6 | extracted TIA |
+| TIA phase margin in calibration mode at C_S = 0.5 pF (tia_cal_pm) | at least 55 deg | 100.7 | 104.1 | 99.7 | extracted TIA |
 | TIA input devices' saturation margin at VCM +/- 0.25 V (tia_input_range) | at least 50 mV | 91.9 | 52.4 | 53.3 | schematic TIA |
-| stage-2 gain at 5 MHz for 6, 12, 18 and 24 dB | within 1 dB | 5.99, 11.99, 17.93, 24.02 | 6.14, 12.13, 17.99, 23.97 | 6.01, 12.02, 18.03, 24.12 | schematic |
+| stage-2 gain at 5 MHz for 6, 12, 18 and 24 dB | within 1 dB | 5.99, 11.99, 17.93, 24.02 | 6.14, 12.13, 17.99, 23.97 | 6.00, 12.02, 18.03, 24.12 | schematic |
 | stage-2 phase margin, worst gain (stage2_pm) | at least 55 deg | 80.3 | 66.5 | 80.4 | schematic |
 | V2 from VCM at the end of reset, 6 and 24 dB (stage2_reset) | at most 5 mV | 0.35 | 0.51 | 0.11 | schematic |
 | bias settled within 5 % after 1 and 100 us ramps (bias_start) | at most 2 us | -0.12, -10.3 | -0.11, -8.4 | -0.14, -12.2 | schematic |
-| VP from VCM before RST_N is released (startup_vp) | at most 10 mV | 0.36 | 4.47 | 0.02 | extracted core |
+| VP from VCM before RST_N is released (startup_vp) | at most 10 mV | 0.36 | 4.06 | 0.02 | extracted core |
 | worst threshold error (quantizer_thresholds) | at most 10 mV | 5.9 | 7.8 | 6.7 | schematic |
 | decision for 1 mV (quantizer_decision) | at most 1300 ps | 579 | 989 | 411 | schematic |
 | quantizer supply current (quantizer_current) | at most 80 uA | 63.9 | 53.1 | 78.1 | schematic |
 | comparator offset sigma, 16 samples (comparator_offset) | at most 5 mV | 3.8 | | | schematic |
 | wrong reads for 2 mV about the held V2 (quantizer_cal_read) | 0 | 0 | 0 | 0 | schematic |
-| V2 at the next edge after a one-level step (step_sign_first) | at least 5 mV | 9.67 | -2.40 | 9.35 | extracted core |
+| V2 at the next edge after a one-level step (step_sign_first) | at least 5 mV | 9.44 | -1.26 | 9.92 | extracted core |
+| V2 30 ns after that step (step_sign_late) | at least 5 mV | 133.7 | 110.3 | 129.1 | extracted core |
 | clocks registered late in a 40-clock burst (decision_late) | 0 | 0 | 0 | 0 | extracted core |
-| worst register margin over those clocks (decision_margin) | above 0 | 0.54 ns | -0.017 ns | 0.65 ns | extracted core |
-| bridge residual after trim at 0.5, 1.6 and 2.7 pF (residual) | at most 75 fF | 5.2, 28.2, 28.9 | 8.4, 18.7, 85.9 | 28.7, 1.2, 59.8 | extracted core |
-| residual before trim, starting code 32 (printed only) | | -1262, -166, 943 fF | -1441, -342, 777 fF | -1088, 1, 1104 fF | extracted core |
+| worst register margin over those clocks (decision_margin) | above 0 | 0.762 ns | 0.565 ns | 0.758 ns | extracted core |
+| bridge residual after trim at 0.5, 1.6 and 2.7 pF (residual) | at most 75 fF | 9.0, 24.2, 32.8 | 1.4, 25.8, 92.9 | 69.5, 1.4, 29.9 | extracted core |
+| residual before trim, starting code 32 (printed only) | | -1271, -170, 941 fF | -1455, -350, 771 fF | -1095, -1, 1105 fF | extracted core |
 | calibration done after RST_N (cal_time) | at most 1000 ns | 925 | 925 | 925 | extracted core |
 
-The calibration bench prints the residual's size for the row and its side beside it. Of the nine trims, those at typ with 0.5 and 2.7 pF and at slow_cold with 1.6 and 2.7 pF landed on the light-ELEM side. Seven of the eight mismatch samples at typ with 1.6 pF gave 20.0 to 36.1 fF. In sample 5 the last of the AC points that locate the balance did not return within the bench's hour, so residual_mismatch had no figure from this run. Sample 5 run again alone on the same commit (`signoff sim` of the calibration bench at typ with 1.6 pF and five samples, of which only the fifth was let finish) gave 1.1 fF. Since commit 086aea3 each AC point runs in an ngspice of its own, which gave the same balance codes and residuals for the nominal run and sample 5 through `signoff sim`. That commit has not been through `.ci/run`. signoff/pending lists every row and part not met or not built, with the reason.
-
-The channel bursts at fast_hot, at fast_hot with 0.5 pF and at slow_cold with 2.7 pF missed their 1 dB after this round's changes to the comparator, the TIA, stage 2 and the register clock, where the earlier circuits gave 0.16, 0.57 and 0.82 dB. With the four-cell register clock and the other changes kept, `signoff sim` of the channel bench gave 1.466 dB at fast_hot with 0.5 pF and 2.146 dB at slow_cold with 2.7 pF, so the fifth delay cell is not the cause. Which of the other changes costs the tracking is not isolated yet.
+The channel bursts start at full scale, 3.5 DAC levels at V_IN, with the level that the balance search's AC points give at the trimmed code (24.1 to 28.4 mV over the corners and elements), and each burst lasts 1.2 us. The TIA's noise rose from 1.18 to 1.30 pA/rtHz to the figures above with the scaled C_FB arms, since at code 63 every C_FB part sits on ELEM. The calibration bench prints the residual's size for the row and its side beside it. Of the nine trims, those at 0.5 pF at slow_cold and fast_hot and at 1.6 pF at fast_hot landed on the heavy-ELEM side, and the others on the light side. The eight mismatch samples at typ with 1.6 pF gave 0.1 to 27.5 fF (residual_mismatch). signoff/pending lists every row and part not met or not built, with the reason, among them the three rows that three recorded attempts leave short (residual, step_sign_first and channel_cs_ends, see the design notes).
 
 In a mismatch sample every MOS and MIM capacitor of the channel carries the kit's mismatch, so the C_C units, the comparators, the TIA and stage 2 all do (checked on the instance parameters of two seeds in the calibration deck).
 
 ### SNDR on transistors
 
-`make sndr-record` runs the whole channel at typ with one coherent tone at 5.078 MHz for 1024 clocks after 250 ns, and prints the SNDR in 3.125 to 6.875 MHz with a four-term Blackman-Harris window. It was run on a clean clone of commit 67578f2, with the configuration's patience raised to 2 by hand as the target now does:
+`make sndr-record` runs the whole channel at typ with one coherent tone at 5.078 MHz for 1024 clocks after 250 ns, and prints the SNDR in 3.125 to 6.875 MHz with a four-term Blackman-Harris window. It was run on a clean clone of commit 67578f2, with the configuration's patience raised to 2 by hand as the target now does. It has not been run on the scaled C_FB arms, the shorter input logic or the full scale set from the DAC level, which came later:
 
 | Level | SNDR | Clocks at a rail |
 |---|---|---|
@@ -71,7 +71,7 @@ The same deck, run by hand on the circuits of commit 51a4f1b (the quantizer and 
 
 ### Run time
 
-ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. In the `.ci/run` above, with all eight cores busy, the channel bench printed 10.5 to 12.4 core-minutes per microsecond (`core_minutes_per_us`). That run took 82 minutes of wall time, against the aim of 60, while record and scratch runs shared the machine with it for most of that time. Its calibration bench runs 17 whole-channel searches and its channel bench 10 burst runs.
+ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. In the `.ci/run` above, with all eight cores busy, the channel bench printed 14.1 to 15.6 core-minutes per microsecond (`core_minutes_per_us`). That run took 108 minutes of wall time, against the aim of 60. Its calibration bench runs 17 whole-channel searches and its channel bench 10 burst runs of 2.45 us each, twice as long as before, and the channel runs, started after the searches, set the wall time.
 
 ## Use
 
