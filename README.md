@@ -22,7 +22,7 @@ With CAL_EN high the controller trims C_C after RST_N is released. Every C_C uni
 
 ## Results
 
-The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. Unless a row says otherwise, every figure below comes from one run, `.ci/run` on a clean clone of commit 1541187 with an empty HOME (both configurations, 108 minutes of wall time). The core configuration ended in SIGNOFF PASS. The models configuration ended in SIGNOFF FAIL on three rows that the commits after it mend or list. The step deck gave the bridge its C_C code from the event-model controller, which holds it at 0 through the operating point, so both step rows failed at every corner (c128cbe, see the design notes). The startup deck stopped at slow_cold with a time step too small on VCM (commit f2c1582 halves its step limit). channel_cs_ends at fast_hot with 0.5 pF was listed as not yet known and is now on signoff/pending with its figure. The step and startup figures below come from `signoff sim` of those benches at each corner on the mended decks.
+The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. Unless a row says otherwise, every figure below comes from one run, `.ci/run` on a clean clone of commit 1541187 with an empty HOME (both configurations, 108 minutes of wall time). The core configuration ended in SIGNOFF PASS. The models configuration ended in SIGNOFF FAIL on step_sign_late and startup_vp, whose decks the two commits after it mend. The step deck gave the bridge its C_C code from the event-model controller, which holds it at 0 through the operating point, so both step rows failed at every corner (mended in c128cbe, see the design notes). The startup deck stopped at slow_cold with a time step too small on VCM (commit f2c1582 halves its step limit). The step and startup figures below come from `signoff sim` of those benches at each corner on the mended decks, and the clean-clone run of those commits has not been made.
 
 | Row | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
