@@ -12,6 +12,7 @@ import measure  # noqa: E402
 from bench import balance, channel_supplies, code_sources, dac_step, environment, includes, run_deck, seed_operating_point  # noqa: E402
 
 TONE = 5e6
+FULL_SCALE_LEVELS = 3.5
 CLOCK = 200e6
 BAND = (3.125e6, 6.875e6)
 RECORD_START = 250e-9
@@ -66,6 +67,14 @@ def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, full_s
     return '\n'.join(body) + '\n'
 
 
+def full_scale_at(folder, code):
+    """Full scale at V_IN with C_C at `code`, from the balance search's AC points.
+
+    A level at VP is one at V_IN, because ELEM follows VP. The level falls as C_C grows and moves
+    with the capacitor corner, so a fixed amplitude overdrove the loop wherever the level was small."""
+    return FULL_SCALE_LEVELS * dac_step(folder, code)
+
+
 def supply_power(folder, start, stop):
     time, columns = measure.read_table(folder / 'power.txt', 14)
     return measure.average_power(time, columns[0::2], columns[1::2], start, stop)
@@ -100,12 +109,8 @@ def main():
     print(f'balance_code = {code}')
     print(f'bridge_residual_ff = {(crossing - code) * unit_ff:.2f}')
 
-    # Full scale is 3.5 DAC levels at V_IN, and a level at VP is one at V_IN because ELEM follows VP.
-    # The level falls as C_C grows and moves with the capacitor corner, so a fixed amplitude overdrove
-    # the loop wherever the level was small.
-    level = dac_step(folder, code)
-    full_scale = 3.5 * level
-    print(f'dac_level_mv = {level * 1e3:.3f}')
+    full_scale = full_scale_at(folder, code)
+    print(f'dac_level_mv = {full_scale / FULL_SCALE_LEVELS * 1e3:.3f}')
     print(f'full_scale_mv = {full_scale * 1e3:.2f}')
 
     # a long SNDR record in place of the bursts, which no row of the sign-off asks for

@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from bench import ROOT, balance, dac_step, environment, run_deck, seed_operating_point  # noqa: E402
-from channel import burst_deck  # noqa: E402
+from bench import ROOT, balance, environment, run_deck, seed_operating_point  # noqa: E402
+from channel import burst_deck, full_scale_at  # noqa: E402
 
 START, STOP = 60e-9, 260e-9
 
@@ -24,7 +24,7 @@ def main():
 
     crossing, _ = balance(folder, header, netlist, 1.6)
     code = int(np.floor(crossing))
-    deck = burst_deck(header, netlist, code, 1.6, 3, STOP, 'cells', 3.5 * dac_step(folder, code))
+    deck = burst_deck(header, netlist, code, 1.6, 3, STOP, 'cells', full_scale_at(folder, code))
     deck = deck.replace('save v(clk)', 'save v(xchannel.hi) v(xchannel.lo) v(up) v(dn) v(xchannel.xctrl.clk_register) v(clk)')
     deck = deck.replace('wrdata state.txt', 'wrdata decision.txt v(xchannel.hi) v(xchannel.lo) v(up) v(dn) v(xchannel.xctrl.clk_register)\nwrdata state.txt')
     run_deck(folder, 'decision', seed_operating_point(folder, 'decision', deck))
