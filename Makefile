@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/pcell.py
 doc/core_layout.png: $(LAYOUTS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(LAYOUTS) $@ --size 1200
 
-.PHONY: test sim sndr-record
+.PHONY: test sim sndr-record ctrl-flow
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build
@@ -86,3 +86,7 @@ sndr-record: all
 	CHANNEL_RECORD=$(CYCLES) signoff sim build/sndr_record.toml channel --corner typ --at cs_pf=1.6 --at gain_code=3 \
 		--at level_db=0,-6 --out build/signoff/sndr_record | tee build/sndr_record.log
 	@test "$$(grep -c 'sndr_db=' build/sndr_record.log)" -eq 2 || { echo "a record printed no SNDR"; exit 1; }
+
+# the controller through the stock OpenROAD flow, outside the sign-off run
+ctrl-flow: rtl
+	python3 benches/ctrl_flow.py

@@ -204,6 +204,15 @@ Trapezoidal integration stopped at fast_hot
 Operating point lost at slow_cold
    With the controller as kit cells, the first Newton step of the operating point gave NaN on VCM, and at slow_cold gmin and source stepping then ran for over half an hour, so the decision bench never started its transient there. The calibration bench's AC points at slow_cold failed in the same way and fell back to ngspice's transient operating point, which had not settled and left C_C without effect on the bridge (no sign change over the 64 codes). A 1 Tohm shunt on every node lets the operating point converge in about a minute. The calibration deck carries the shunt, and fails if any point falls back to the transient operating point. The kit-cell runs solve a shunted operating point first and give it to the transient as a nodeset, so that the transient itself runs without the shunt.
 
+Controller flops raced in Verilator
+   In the first Verilator run of the controller bench, UP missed every step into state 7 and DN every step into state 0. Verilator drops the kit cells' specify blocks and runs their flop tables as blocking assignments, so T[6] and T[0] changed before the UP and DN flops read them on the same edge. The bench gives Verilator a copy of the kit Verilog whose timing-check nets are driven and whose flops have a 100 ps clock-to-Q, and Icarus runs the kit Verilog as shipped.
+
+Clock tree balanced against the delay line
+   The stock flow's tree builder added 22 delay buffers, about 2 ns, before the registers on CLK to match those behind the five-cell delay line, which broke every transfer within one edge. The flow builds the tree with insertion-delay balancing off, and releases the first delay cell from dont_touch only while the tree is built, because the builder could not reconnect its input otherwise (ODB-0370).
+
+Register clock late for the DAC on the slow Liberty
+   The five-cell line takes 2.69 ns on the kit's slow Liberty (ss, 1.08 V, 125 C) against 2.14 to 2.18 ns at slow_cold, so the state flops are clocked 3.32 ns after CLK and CODE leaves at 4.18 ns, against 3 ns for an excess delay of 0.6 clock. The flow's setup slack is -1.18 ns. A register clock taken from the comparators' completion would follow the decision at every temperature, and is not built.
+
 Calibration
 -----------
 
