@@ -54,8 +54,8 @@ def levels(header, netlist, folder, vdd):
     return '\n'.join(f'.include "{selectable_controller(folder, vdd)}"' if cosim in line else line for line in lines)
 
 
-def decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
-    """The trim search, then one deck for each AC balance point in normal mode with the controller's outputs held.
+def decks(header, netlist, folder, cs_pf, vdd):
+    """The trim search, and the deck of one AC balance point in normal mode with the controller's outputs held.
 
     Each AC point runs in an ngspice of its own on the same netlist, so that a mismatch sample draws
     the same devices as in the search. Points run one after another in one ngspice restarted the
@@ -87,9 +87,13 @@ def decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
     search = circuit + [
         '.control',
         'set wr_singlescale',
+        # ngspice lowers trtol from 7 to 1 wherever XSPICE devices are present, and a step limit of
+        # 0.1 ns held the 2.3 us before the clock starts to 23,000 points. With the default 7 and a
+        # 2 ns limit a search at typ took 0.6 of the time, with V2 within 1.1 mV at the median edge.
+        'set xtrtol=7',
         'save v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchannel.v2) v(vcm)',
         f'stop when v(cal_done) > {vdd / 2}',
-        f'tran 0.1n {RELEASE + WAIT} 0 0.1n',
+        f'tran 0.1n {RELEASE + WAIT} 0 2n',
         'let finish = time[length(time)-1] + 5n',
         'delete all',
         'stop when time > $&finish',
@@ -98,9 +102,9 @@ def decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
         'wrdata search.txt v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchannel.v2) v(vcm)',
         '.endc', '.end',
     ]
-    points = []
-    for code, extra in [(code, 0) for code in codes] + [(code, EXTRA_FF) for code in extra_codes]:
-        points.append(circuit + [
+
+    def point(code, extra):
+        return '\n'.join(circuit + [
             '.control',
             'save v(xchannel.vt) v(xchannel.vp)',
             # the motional branch is opened for the AC points, so that they see the bridge alone
@@ -111,23 +115,31 @@ def decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes):
             'let q = (v(xchannel.vt)-v(xchannel.vp))/v(xchannel.vp)', 'let qr = real(q)', 'let qi = imag(q)',
             f'echo "point {code} {extra} $&qr $&qi" >> points.txt',
             '.endc', '.end',
-        ])
-    return '\n'.join(search) + '\n', ['\n'.join(point) + '\n' for point in points]
+        ]) + '\n'
+
+    return '\n'.join(search) + '\n', point
+
+
+def projection(points):
+    """The component of a bridge point along the step from code 0 to code 63."""
+    step = (points[(63, 0)] - points[(0, 0)]) / 63
+    return lambda q: (q * step.conjugate()).real / abs(step) ** 2
+
+
+def bracket(points, codes):
+    along = projection(points)
+    signs = [along(points[(code, 0)]) > 0 for code in codes]
+    changes = [index for index in range(len(codes) - 1) if signs[index] != signs[index + 1]]
+    if len(changes) != 1:
+        raise SystemExit(f'the bridge balance is not bracketed once between codes 0 and 63 ({len(changes)} sign changes)')
+    return codes[changes[0]], codes[changes[0] + 1]
 
 
 def crossing(points, codes, extra_codes):
     """Fractional code where VT equals VP at 5 MHz, and the capacitance of one code step there."""
-    step = (points[(63, 0)] - points[(0, 0)]) / 63
-
-    def along(q):
-        return (q * step.conjugate()).real / abs(step) ** 2
-
-    values = [along(points[(code, 0)]) for code in codes]
-    signs = [value > 0 for value in values]
-    changes = [index for index in range(len(codes) - 1) if signs[index] != signs[index + 1]]
-    if len(changes) != 1:
-        raise SystemExit(f'the bridge balance is not bracketed once between codes 0 and 63 ({len(changes)} sign changes)')
-    balance = measure.zero_crossing(codes, values)
+    along = projection(points)
+    bracket(points, codes)
+    balance = measure.zero_crossing(codes, [along(points[(code, 0)]) for code in codes])
     shifts = [along(points[(code, 0)]) - along(points[(code, EXTRA_FF)]) for code in extra_codes]
     if min(shifts) <= 0:
         raise SystemExit('extra capacitance on ELEM did not move the balance to a higher code')
@@ -139,18 +151,30 @@ def main():
     folder, header, netlist = environment()
     cs_pf = float(os.environ['SIGNOFF_CS_PF'])
     vdd = float(os.environ['SIGNOFF_VDD'])
-    codes = list(range(0, 64, 2)) + [63]
-    extra_codes = list(range(4, 64, 8))
     # the points go to a file of their own, since ngspice's notes can break into its log lines
     (folder / 'points.txt').unlink(missing_ok=True)
-    search, point_decks = decks(header, netlist, folder, cs_pf, vdd, codes, extra_codes)
+    search, point_deck = decks(header, netlist, folder, cs_pf, vdd)
     run_deck(folder, 'search', search)
-    for index, point in enumerate(point_decks):
-        if 'Transient op started' in run_deck(folder, f'point_{index}', point):
-            raise SystemExit(f'AC point {index} took its operating point from the transient fallback')
+
+    def run_points(points):
+        for code, extra in points:
+            name = f'point_{code}_{round(extra * 1e15)}'
+            if 'Transient op started' in run_deck(folder, name, point_deck(code, extra)):
+                raise SystemExit(f'AC point {name} took its operating point from the transient fallback')
+        return parse_points((folder / 'points.txt').read_text())
+
+    # a grid of eight codes brackets the balance, then every code of the bracket is simulated
+    grid = list(range(0, 64, 8)) + [63]
+    coarse = run_points([(code, 0) for code in grid])
+    if len(coarse) != len(grid):
+        raise SystemExit('the coarse AC balance points printed too few results')
+    low, high = bracket(coarse, grid)
+    codes = list(range(low, high + 1))
+    extra_codes = [low, high]
+    run_points([(code, 0) for code in codes if code not in grid] + [(code, EXTRA_FF) for code in extra_codes])
 
     points = parse_points((folder / 'points.txt').read_text())
-    if len(points) != len(codes) + len(extra_codes):
+    if len(points) != len(set(grid + codes)) + len(extra_codes):
         raise SystemExit('the AC balance points printed too few results')
     balance, unit_ff = crossing(points, codes, extra_codes)
 

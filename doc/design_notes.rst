@@ -198,6 +198,9 @@ Transistor-level logic dominates the whole-channel run time
 Yosys write_spice netlist not usable as it is
    write_spice orders each cell's pins as the Liberty file lists them, leaves out the supply pins and joins aliased nets with 0 V sources, so its netlist neither matches the kit's subcircuits nor keeps ideal sources out of the logic. The synthesised netlist is written as JSON instead, and scripts/netlist_spice.py maps it onto the kit's subcircuit pin order with VDDD and VSS, giving an aliased output a kit buffer of its own.
 
+trtol held at 1 by the event model
+   The trtol option changed nothing on the event-model runs because ngspice resets it to 1 whenever XSPICE devices are present, which made each step seven times stricter than ngspice's default. The control variable xtrtol sets it back to 7. A 90-clock slice of the channel at typ then took 187 s against 430 s, with 8 of the 89 states one level apart, and a calibration search at typ with 1.6 pF took 0.6 of the time and trimmed to 28 where it had trimmed to 29, with the balance at 28.5. The long runs set it.
+
 Trapezoidal integration stopped at fast_hot
    Trapezoidal steps at reltol 1e-3 took the fewest time points on the 60 ns slice (881), but a channel run at fast_hot stopped 470 ns in with a timestep too small at VCM once stage 2 lost its probe source. The stage-2 feedback switches then forward-biased their wells on VCM (see Stage 2). With the controller as events, trapezoidal runs finished at every corner, and the long runs use them.
 
