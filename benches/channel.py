@@ -55,6 +55,9 @@ def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, full_s
         f'.tran 0.1n {stop} 0 0.1n',
         '.control',
         'set wr_singlescale',
+        # ngspice lowers trtol from 7 to 1 wherever XSPICE devices are present. The default 7 took
+        # 0.43 of the time on a 90-clock slice at typ, with 8 clocks a level apart out of 89.
+        'set xtrtol=7',
         'save v(clk) v(code2) v(code1) v(code0) i(vdda) i(vddd) i(vcm) i(vrefp) i(vrefn) i(vqp) i(vqn)',
         'save v(vdda) v(vddd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(vqp_src) v(vqn_src)',
         'run',
