@@ -22,6 +22,30 @@ def environment():
 
 
 def run_deck(folder, name, text):
+    """Run a deck and return its log. A long run at ngspice's default trtol that stops with a time
+    step too small is run once more at the trtol of 1 that ngspice takes with XSPICE devices, and
+    says so in a figure of its own."""
+    try:
+        return ngspice(folder, name, text)
+    except TimestepTooSmall as stopped:
+        if not DEFAULT_TRTOL.search(text):
+            raise SystemExit(str(stopped))
+    print(f'{name}_rerun_at_trtol_1 = 1')
+    try:
+        return ngspice(folder, f'{name}_trtol_1', DEFAULT_TRTOL.sub('', text))
+    except TimestepTooSmall as stopped:
+        raise SystemExit(str(stopped))
+
+
+# the line that gives the long event-model runs ngspice's default truncation tolerance
+DEFAULT_TRTOL = re.compile(r'^set xtrtol=7\n', re.M)
+
+
+class TimestepTooSmall(Exception):
+    pass
+
+
+def ngspice(folder, name, text):
     deck = folder / f'{name}.sp'
     deck.write_text(text)
     log = folder / f'{name}.log'
@@ -35,7 +59,10 @@ def run_deck(folder, name, text):
     fatal = [line for line in output.splitlines()
              if re.search(r'^\s*(Error|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open', line, re.I)]
     if result.returncode != 0 or fatal:
-        raise SystemExit(f'{name} failed (exit {result.returncode}): {"; ".join(fatal[:3])}')
+        message = f'{name} failed (exit {result.returncode}): {"; ".join(fatal[:3])}'
+        if any('Timestep too small' in line for line in fatal):
+            raise TimestepTooSmall(message)
+        raise SystemExit(message)
     return output
 
 
