@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/pcell.py
 doc/core_layout.png: $(LAYOUTS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(LAYOUTS) $@ --size 1200
 
-.PHONY: test sim sndr-record ctrl-flow
+.PHONY: test sim model-parameters channel-sim sndr-record ctrl-flow noise-compare
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build
@@ -70,7 +70,23 @@ test: all
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: the verdict is neither PASS nor OPEN"; exit 1; }; \
 	done
 
-sim: all
+# The model at typ from the parameters that its bench took there, and its output spectrum.
+sim: model/parameters_typ.txt
+	python3 model/simulate.py model/parameters_typ.txt build/model/record_typ.txt
+	python3 model/plot_spectrum.py build/model/record_typ.txt doc/model_spectrum_typ.png \
+		--title 'tracking state, full-scale 5 MHz tone, 65536 clocks, typ (make sim, model)'
+
+# The model bench at typ, whose parameters make sim reads. signoff sim exits non-zero while the
+# sndr row misses, so the target checks that the parameters were printed.
+MODEL_RUN := build/signoff/model_parameters/spec/model/typ_gain_code_3
+model-parameters: all
+	-signoff sim signoff/baker_bridge.toml model --corner typ --samples 0 --out build/signoff/model_parameters
+	@grep -q '^param_' $(MODEL_RUN)/command.log || { echo "the model bench printed no parameters"; exit 1; }
+	{ echo '# written by make model-parameters from the model bench at typ, not edited by hand'; \
+		sed -n 's/^param_//p' $(MODEL_RUN)/command.log; } > model/parameters_typ.txt
+
+# the whole channel on transistors at typ, with its tracking state drawn
+channel-sim: all
 	signoff sim signoff/baker_bridge.toml channel --corner typ
 	python3 scripts/plot_channel.py build/signoff/baker_bridge.sim.channel/spec/channel/typ doc/channel_typ.png \
 		--title 'tracking state, 0 and -12 dBFS bursts, typ (signoff sim channel)'
@@ -90,3 +106,17 @@ sndr-record: all
 # the controller through the stock OpenROAD flow, outside the sign-off run
 ctrl-flow: rtl
 	python3 benches/ctrl_flow.py
+
+# The in-band noise of a transistor record against the model's over the same clocks at typ, with
+# the model's device noise off, as the transient has none. Both steps exit non-zero under
+# signoff sim because they print none of the rows' figures, so the target checks their output.
+NOISE_CYCLES ?= 2048
+NOISE_RECORD := build/signoff/noise_record/spec/channel/typ_cs_pf_1.6_gain_code_3.0_level_db_0.0
+noise-compare: all
+	sed '1i patience = 3' signoff/baker_bridge.toml > build/noise_record.toml
+	CHANNEL_RECORD=$(NOISE_CYCLES) signoff sim build/noise_record.toml channel --corner typ --at cs_pf=1.6 --at gain_code=3 \
+		--at level_db=0 --out build/signoff/noise_record | tee build/noise_record.log
+	@grep -q 'sndr_db=' build/noise_record.log || { echo "the record printed no SNDR"; exit 1; }
+	AGREEMENT_RECORD=$(NOISE_RECORD) signoff sim signoff/baker_bridge.toml agreement --corner typ \
+		--out build/signoff/noise_compare | tee build/noise_compare.log
+	@grep -q 'noise_difference_db=' build/noise_compare.log || { echo "the comparison printed no noise difference"; exit 1; }

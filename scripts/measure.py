@@ -125,11 +125,12 @@ def decision_timing(time, clock, high, low, up, down, register, state, threshold
     return mismatches, min(margins)
 
 
-def sndr_db(samples, rate, tone, band, tone_bins=3):
-    """SNDR of a record in a band, with a four-term Blackman-Harris window.
+def band_powers(samples, rate, tone, band, tone_bins=3):
+    """Tone and in-band noise powers of a record, with a four-term Blackman-Harris window.
 
     The tone's power is summed over `tone_bins` bins either side of its bin, and everything
-    else in the band is noise and distortion."""
+    else in the band is noise and distortion. Both are scaled so that a sine of amplitude A
+    reads A squared over two."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 64:
@@ -137,7 +138,7 @@ def sndr_db(samples, rate, tone, band, tone_bins=3):
     index = np.arange(count)
     window = (0.35875 - 0.48829 * np.cos(2 * np.pi * index / count) + 0.14128 * np.cos(4 * np.pi * index / count)
               - 0.01168 * np.cos(6 * np.pi * index / count))
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2 * 2 / (window.sum() ** 2 * (window ** 2).mean() / window.mean() ** 2)
     frequencies = np.arange(len(power)) * rate / count
     centre = int(round(tone * count / rate))
     if not band[0] < frequencies[centre] < band[1]:
@@ -148,4 +149,10 @@ def sndr_db(samples, rate, tone, band, tone_bins=3):
     noise = power[inside & ~signal].sum()
     if noise <= 0:
         raise ValueError('the band holds no noise')
-    return 10 * np.log10(power[signal].sum() / noise)
+    return power[signal].sum(), noise
+
+
+def sndr_db(samples, rate, tone, band, tone_bins=3):
+    """SNDR of a record in a band (see band_powers)."""
+    signal, noise = band_powers(samples, rate, tone, band, tone_bins)
+    return 10 * np.log10(signal / noise)
