@@ -171,6 +171,24 @@ Bursts above full scale where the DAC level is small
 Balance search lost a point to an ngspice note
    A balance search at slow_cold stopped with too few results, because a note that ngspice wrote on stderr about gmin stepping landed inside an echoed point line, which the bench had merged with stdout. The benches now write stderr after the output in each log.
 
+Loop centred off mid-scale at the corners
+   In the channel bench of the last clean-clone run the tracking state averaged 1.29 over the quarter-scale burst at slow_cold and 4.17 at fast_hot, against 3.29 at typ, and over the full-scale burst at slow_cold it sat at 0 on 86 of 200 clocks and never reached 7. A shift of two levels means V2 sits about 180 mV below where the thresholds of state 3.5 lie. The agreement bench shows the same at slow_cold, where the model, whose stage 2 is coupled at DC and whose VT carries no DC offset, spans 0 to 7 with mean 3.2. The source of the shift has not been found. Stage 2 is coupled through capacitors and keeps the VT it held at reset, and VP relaxes to VCM over 4.3 us at slow_cold, so the drift of VT after the clamp lets go is the first suspect.
+
+Model
+-----
+
+SNDR bound by noise
+   The model gives 40.70 dB at typ, 40.01 dB at slow_cold and 39.44 dB at fast_hot at full scale, and 45.6 to 47.5 dB with its device noise off. The TIA's 1.13 to 1.24 pA/rtHz at the nominal element and R_m's 0.59 pA/rtHz set the floor. By hand they give an SNR of 44.2 dB at typ against a full-scale motional current of 0.40 uA rms, and with the loop's own 47.5 dB the model lands 1.9 dB below the sum of the two, which has not been explained. Moving the operating point does not mend it, since doubling k_d at the highest gain doubles VP's swing at the 6 dB setting beyond the TIA's input range. The TIA's noise has to fall to about 0.5 pA/rtHz.
+
+TIA noise set by the OTA and the capacitance at ELEM
+   At typ the extracted TIA's input-referred noise is 1.13 pA/rtHz with C_S of 1.6 pF at code 28 and 1.41 pA/rtHz with 2.7 pF at code 63 (a .noise breakdown by device). About 93 % of it is the OTA's 7.8 nV/rtHz input noise, which the 4.4 pF at ELEM turns into current, and half of that capacitance is the C_FB arm on ELEM. The PMOS sources that feed the N pair carry 27 % and the 2.2 Mohm N-gate bias resistors 16 %, so the P pair carries little of the current that the stage was meant to reuse. Moving that current into wider P inputs and enlarging the N-gate coupling capacitors is estimated at about 0.7 pA/rtHz within 250 uA, and 0.5 pA/rtHz would need about twice the current or 40 % less capacitance at ELEM. This rework is not done.
+
+Follow of VP below one at low frequency
+   The follow of VP by VT is 0.72 at low frequency, not 1, because VP's 1 Mohm bias path has no counterpart on ELEM. The model takes the measured follow, fitted with two to four poles, rather than an ideal two-pole TIA.
+
+Kit flops frozen in Verilator
+   The kit's flop takes its clock and data through the delayed nets of its timing checks, which Verilator leaves undriven, so the controller never left reset in the first model. The model uses functional views of the five kit cells that the controller instantiates.
+
 Controller
 ----------
 

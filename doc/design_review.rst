@@ -21,27 +21,27 @@ First review
      - Stage 2 on VT - VP turns each DAC step into positive feedback of about eight levels per level, because the TIA follows VP only within its loop bandwidth.
      - breaks sndr, channel
      - Stage 2 inverts VT about VCM alone. The TIA has a high transimpedance, so the VP that VT carries is a negative direct path shaped by the TIA's follow.
-     - ``step_response`` bench prints the direct path at the next two edges and 30 ns later. The model's agreement row is not built yet.
+     - ``step_response`` bench prints the direct path at the next two edges and 30 ns later. The model takes the TIA's measured follow of VP, and row ``agreement`` compares its 5 MHz tone with the transistors' at every corner.
    * - DR-2
      - A single-pole TIA in the model hides its second-order closed-loop response.
      - breaks sndr
      - The model takes both TIA poles and its follow of VP from the TIA benches.
-     - Not built yet: the model and the agreement row are pending.
+     - The model fits the TIA's follow and transimpedance from AC runs at each corner with two to four poles (``model`` bench, ``tia_fit_error``), and row ``agreement`` compares it with the transistors.
    * - DR-3
      - A rounding capacitor on the VP arm made the search trim short by 25 to 75 fF.
      - breaks residual
      - No rounding capacitor. The search truncates towards the heavy-ELEM side.
-     - Bench ``calibration``, row ``residual`` at 0.5, 1.6 and 2.7 pF, still open. The cases at k x 50 + 20 and + 30 fF belong to the controller bench, which is not built yet.
+     - Bench ``calibration``, row ``residual`` at 0.5, 1.6 and 2.7 pF, still open. Bench ``ctrl_sim`` trims balance points of k x 50 + 20 and + 30 fF for fifteen values of k and checks that each lands on k (row ``ctrl_bench``).
    * - DR-4
      - A residual with the ELEM side lighter by 75 fF costs 16 dB of SQNR.
      - breaks sndr
      - The trim truncates so that the ELEM side stays heavier, and the model takes the residual from the trimmed code.
-     - ``channel`` prints ``bridge_residual_ff`` at its balance code. The model rows are pending.
+     - ``channel`` prints ``bridge_residual_ff`` at its balance code. The model takes the residual of the truncated balance code and prints its SNDR with residuals of 0, +50 and -50 fF, which move it by 0.4 to 1.8 dB.
    * - DR-5
      - k_d, and with it L0, moves by 2:1 over C_S of 0.5 to 2.7 pF and by 13 % more at slow_cold.
      - breaks sndr
      - The operating point was moved to hold 48 dB over k_d of +/- 20 %, and k_d must be held within 20 % across the trim range.
-     - The C_FB parts of both arms switch with CC5 to CC3 (second review, case 1), and row ``kd_spread`` holds k_d within 13 % at every corner. The model rows at 0.5 and 2.7 pF are not built yet.
+     - The C_FB parts of both arms switch with CC5 to CC3 (second review, case 1), and row ``kd_spread`` holds k_d within 13 % at every corner. The model prints SNDR at 0.5 and 2.7 pF, each at its own trimmed code (``sndr_cs05_db``, ``sndr_cs27_db``).
    * - DR-6
      - The calibration read sees TIA lag, motional charge and ring rather than the 25 fF signal.
      - breaks residual, cal_time
@@ -141,7 +141,7 @@ The channel of the first landing was run on a copy with other elements, gains an
      - A full-scale tone held the state at a rail for 20 to 40 ns of every half period.
      - breaks sndr
      - DR-12 fixed. The channel bench sets its bursts from the DAC level at the trimmed code, so that full scale is 3.5 levels at every corner and element, and prints the share of clocks at a rail (``rail_share``).
-     - The model rows are not built yet. The transistor records of ``make sndr-record`` are in the README.
+     - The model prints the share of clocks at a rail and SNDR at 0, -3 and -6 dBFS at every corner. At 1.6 pF full scale stays 3.1 to 3.4 dB above -3 dBFS, so overload does not limit it. Row ``sndr_quiet`` holds the model's SNDR with its device noise off.
    * - DR-15
      - A microsecond of the whole channel cost about 20 core-minutes, two thirds of it in the kit-cell controller.
      - breaks the CI time limit
@@ -161,7 +161,7 @@ The channel of the first landing was run on a copy with other elements, gains an
      - 1024-cycle transistor records gave 34.9 dB at 0 dBFS and 40.9 dB at -3 dBFS.
      - breaks sndr
      - DR-12 fixed, thresholds within 10 mV.
-     - ``make sndr-record`` at typ, results in the README. The model's noise comparison is not built yet.
+     - The model carries the measured thresholds, decision and DAC timing and stage 2's swing, and rows ``sndr``, ``sndr_mismatch`` and ``agreement`` judge it. ``make noise-compare`` compares the in-band noise of a 2048-clock transistor record with the model's over the same clocks, device noise off.
    * - DR-19
      - Trials spaced at one ring half period add the rings of earlier short pulses at the read.
      - breaks residual
