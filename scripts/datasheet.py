@@ -85,13 +85,16 @@ def worst(values, row):
 
 
 def summary(rows, values):
-    lines = ['| Row | Limit | Worst | Where |', '|---|---|---|---|']
+    lines = ['| Row | Limit | Worst | Where | Met |', '|---|---|---|---|---|']
     for row in rows:
         if row.get('stretch'):
             continue
         found = worst(values, row)
-        figure, where = (number(found[0]), found[1]) if found else ('not measured', '')
-        lines.append(f'| {row["name"]} | {limit(row)} | {figure} | {where} |')
+        if found:
+            met = row.get('min', -float('inf')) <= found[0] <= row.get('max', float('inf'))
+            lines.append(f'| {row["name"]} | {limit(row)} | {number(found[0])} | {found[1]} | {"yes" if met else "no"} |')
+        else:
+            lines.append(f'| {row["name"]} | {limit(row)} | not measured | | no |')
     return '\n'.join(lines) + '\n'
 
 

@@ -2,6 +2,60 @@
 
 Baker-Bridge is one receive channel of an ultrasonic inspection chip whose 5 MHz PZT matrix array is built on the die. Each element is digitised by its own continuous-time band-pass delta-sigma modulator, and the element's Butterworth-Van Dyke resonance is the loop filter. The feedback DAC drives the element through a capacitive bridge, in which a 64-unit capacitor C_C cancels the element's shunt capacitance C_S, so that the TIA sees the motional current alone. The channel is built on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd and rhigh) for 1.08 to 1.32 V, -40 to 105 C and a 200 MHz clock. Its target is 44 dB SNDR in 3.125 to 6.875 MHz.
 
+## Results
+
+Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with an empty HOME, which ran both configurations in 5592 s of wall time on 8 cores. The core configuration (the drawn TIA and C_C array, DRC, LVS and the extracted core's loop) ended in SIGNOFF PASS. The models configuration ended in SIGNOFF OPEN, with every failing row on signoff/pending, and its three planted faults were caught. Of the 22 binding rows of the specification, 17 are met at every corner. The table gives each row's figure nearest its limit over the corners, variants and samples. doc/datasheet.rst gives every figure at each corner with its source.
+
+| Row | Limit | Worst | Where | Met |
+|---|---|---|---|---|
+| sndr | at least 44 dB | 39.44 | fast_hot gain_code=3 | no |
+| sndr_mismatch | at least 44 dB | 40.04 | typ gain_code=3 sample 8 | no |
+| noise | at most 2 pA/rtHz | 1.51 | fast_hot | yes |
+| residual | at most 75 fF | 92 | slow_cold cs_pf=2.7 | no |
+| residual_mismatch | at most 75 fF | 35.3 | typ cs_pf=1.6 sample 1 | yes |
+| cal_time | at most 1000 ns | 925.4 | slow_cold cs_pf=0.5 | yes |
+| tia_pm | at least 55 deg | 77.47 | fast_hot cc_code=63 | yes |
+| stage2_gain_6db | at least 5 dB, at most 7 dB | 6.135 | slow_cold gain_code=0 | yes |
+| stage2_gain_12db | at least 11 dB, at most 13 dB | 12.13 | slow_cold gain_code=1 | yes |
+| stage2_gain_18db | at least 17 dB, at most 19 dB | 17.93 | typ gain_code=2 | yes |
+| stage2_gain_24db | at least 23 dB, at most 25 dB | 24.12 | fast_hot gain_code=3 | yes |
+| stage2_pm | at least 55 deg | 66.54 | slow_cold gain_code=0 | yes |
+| bias_start | at most 2 us | -0.1083 | slow_cold ramp_us=1 | yes |
+| power | at most 1.5 mW | 1.071 | typ | yes |
+| channel_typ | at most 1 dB | 0.056 | typ | yes |
+| channel | at most 1 dB | 0.881 | slow_cold | yes |
+| agreement | at most 1 dB | 1.162 | slow_cold | no |
+| ctrl_bench | at most 0 | 0 | typ | yes |
+| ctrl_reset | at most 0 | 0 | typ | yes |
+| ctrl_setup | at least 0 ns | -1.18 | typ | no |
+| ctrl_hold | at least 0 ns | 0.12 | typ | yes |
+| ctrl_route | at most 0 | 0 | typ | yes |
+| channel_cs_ends | at most 1 | 1.076 | fast_hot cs_pf=0.5 | no |
+| channel_6db | at most 1 | 0.133 | slow_cold gain_code=0 | yes |
+| decision_late | at most 0 | 0 | typ | yes |
+| decision_margin | at least 0.001 ns | 0.5648 | slow_cold | yes |
+| stage2_reset | at most 5 mV | 0.5099 | slow_cold gain_code=3 | yes |
+| sndr_quiet | at least 44 dB | 45.64 | slow_cold gain_code=3 | yes |
+| startup_vp | at most 10 mV | 4.064 | slow_cold | yes |
+| tia_cal_pm | at least 55 deg | 99.71 | fast_hot | yes |
+| tia_input_range | at least 50 mV | 52.37 | slow_cold | yes |
+| quantizer_thresholds | at most 10 mV | 7.831 | slow_cold | yes |
+| quantizer_decision | at most 1300 ps | 988.8 | slow_cold | yes |
+| quantizer_current | at most 80 uA | 78.14 | fast_hot | yes |
+| comparator_offset | at most 5 mV | 3.805 | typ, sigma of 16 samples | yes |
+| quantizer_cal_read | at most 0 | 0 | typ | yes |
+| step_sign_first | at least 5 mV | -1.26 | slow_cold | no |
+| step_sign_late | at least 5 mV | 110.3 | slow_cold | yes |
+| kd_spread | at most 20 % | 12.58 | slow_cold | yes |
+| core_pm | at least 55 deg | 74.8 | fast_hot cc_code=63 | yes |
+| cc_dnl | at most 0.3 LSB | 0.206 | fast_hot | yes |
+
+The five binding rows not met are sndr and sndr_mismatch (the model is bound by the TIA's noise), residual (92.0 fF at slow_cold with 2.7 pF), agreement (1.162 dB at slow_cold) and ctrl_setup (the register clock is late on the kit's slow Liberty). The project rows channel_cs_ends and step_sign_first also miss. residual, channel_cs_ends and step_sign_first are rows that three recorded attempts leave short (design notes), and signoff/pending gives the reason for each.
+
+The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. In a mismatch sample every MOS and MIM capacitor of the channel carries the kit's mismatch, so the C_C units, the comparators, the TIA and stage 2 all do.
+
+## Design
+
 ```
               R_m  L_m  C_m                   R_F || C_F
    V_IN ---/\/\--ooo--||--+-- ELEM --+-------/\/\--||-------+
@@ -20,45 +74,26 @@ The tracking quantizer compares V2 with two thresholds that follow the 3-bit sta
 
 With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. C_F keeps its 0.13 pF during the search, because a larger C_F in calibration trimmed further from the balance (design notes).
 
-## Results
+## Model and SNDR
 
-The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. Unless a row says otherwise, every figure below comes from one run, `.ci/run` on a clean clone of commit 1541187 with an empty HOME (both configurations, 108 minutes of wall time). The core configuration ended in SIGNOFF PASS. The models configuration ended in SIGNOFF FAIL on step_sign_late and startup_vp, whose decks the two commits after it mend. The step deck gave the bridge its C_C code from the event-model controller, which holds it at 0 through the operating point, so both step rows failed at every corner (mended in c128cbe, see the design notes). The startup deck stopped at slow_cold with a time step too small on VCM (commit f2c1582 halves its step limit). The step and startup figures below come from `signoff sim` of those benches at each corner on the mended decks, and the clean-clone run of those commits has not been made.
+model/bb_model.sv is a real-number model of the channel in SystemVerilog, run in Verilator. Between clock edges it integrates the BVD element with its source, VP stepping to each DAC level and relaxing to VCM through its bias path, the bridge residual as a current into ELEM, the TIA as its measured follow of VP and transimpedance (each fitted with two to four poles), and stage 2 with two poles, its gain at 5 MHz and its measured swing. At each edge it applies the comparators' thresholds as the capacitor DACs put them, the decision time and its regeneration, the register clock and the DAC's delay and settling, and it runs the controller's own RTL. Seeded noise sources take the TIA's and stage 2's densities from .noise and R_m's from its resistance. The model bench (benches/model.py) takes every parameter from block simulations at its corner through the sign-off's header and netlist, then runs 65536-clock records.
 
-| Row | Limit | typ | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| bitstream tone tracks a 0 and -12 dBFS burst (channel_typ, channel) | at most 1 dB | 0.006 | 0.789 | 0.750 | extracted core |
-| bursts with C_S of 0.5 and 2.7 pF (channel_cs_ends) | at most 1 dB | 0.449, 0.237 | 0.356, 0.362 | 1.052, 0.736 | extracted core |
-| full scale at the 6 dB setting (channel_6db) | at most 1 dB | | 0.117 | | extracted core |
-| DAC level spread over 0.5 to 2.7 pF at the balance codes (kd_spread) | at most 20 % | 10.5 | 12.6 | 12.0 | extracted core |
-| power, whole channel with references (power, typ only) | at most 1.5 mW | 1.072 | | | extracted core |
-| TIA noise at 5 MHz, C_C at code 63, .noise estimate (noise) | at most 2 pA/rtHz | 1.392 | 1.436 | 1.510 | extracted TIA |
-| TIA phase margin at cc_code 0 and 63 (tia_pm) | at least 55 deg | 84.2, 81.0 | 88.5, 83.5 | 80.2, 77.5 | extracted core |
-| core alone, phase margin at cc_code 0 and 63 (core_pm) | at least 55 deg | 79.1, 77.7 | 80.5, 81.2 | 76.8, 74.8 | extracted core |
-| TIA phase margin in calibration mode at C_S = 0.5 pF (tia_cal_pm) | at least 55 deg | 100.7 | 104.1 | 99.7 | extracted TIA |
-| TIA input devices' saturation margin at VCM +/- 0.25 V (tia_input_range) | at least 50 mV | 91.9 | 52.4 | 53.3 | schematic TIA |
-| stage-2 gain at 5 MHz for 6, 12, 18 and 24 dB | within 1 dB | 5.99, 11.99, 17.93, 24.02 | 6.14, 12.13, 17.99, 23.97 | 6.00, 12.02, 18.03, 24.12 | schematic |
-| stage-2 phase margin, worst gain (stage2_pm) | at least 55 deg | 80.3 | 66.5 | 80.4 | schematic |
-| V2 from VCM at the end of reset, 6 and 24 dB (stage2_reset) | at most 5 mV | 0.35 | 0.51 | 0.11 | schematic |
-| bias settled within 5 % after 1 and 100 us ramps (bias_start) | at most 2 us | -0.12, -10.3 | -0.11, -8.4 | -0.14, -12.2 | schematic |
-| VP from VCM before RST_N is released (startup_vp) | at most 10 mV | 0.36 | 4.06 | 0.02 | extracted core |
-| worst threshold error (quantizer_thresholds) | at most 10 mV | 5.9 | 7.8 | 6.7 | schematic |
-| decision for 1 mV (quantizer_decision) | at most 1300 ps | 579 | 989 | 411 | schematic |
-| quantizer supply current (quantizer_current) | at most 80 uA | 63.9 | 53.1 | 78.1 | schematic |
-| comparator offset sigma, 16 samples (comparator_offset) | at most 5 mV | 3.8 | | | schematic |
-| wrong reads for 2 mV about the held V2 (quantizer_cal_read) | 0 | 0 | 0 | 0 | schematic |
-| V2 at the next edge after a one-level step (step_sign_first) | at least 5 mV | 9.44 | -1.26 | 9.92 | extracted core |
-| V2 30 ns after that step (step_sign_late) | at least 5 mV | 133.7 | 110.3 | 129.1 | extracted core |
-| clocks registered late in a 40-clock burst (decision_late) | 0 | 0 | 0 | 0 | extracted core |
-| worst register margin over those clocks (decision_margin) | above 0 | 0.762 ns | 0.565 ns | 0.758 ns | extracted core |
-| bridge residual after trim at 0.5, 1.6 and 2.7 pF (residual) | at most 75 fF | 9.0, 24.2, 32.8 | 1.4, 25.8, 92.9 | 69.5, 1.4, 29.9 | extracted core |
-| residual before trim, starting code 32 (printed only) | | -1271, -170, 941 fF | -1455, -350, 771 fF | -1095, -1, 1105 fF | extracted core |
-| calibration done after RST_N (cal_time) | at most 1000 ns | 925 | 925 | 925 | extracted core |
+| Figure (model bench, clean-clone run of 270da9a) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR at 0 dBFS, 1.6 pF (sndr) | 40.70 dB | 40.01 dB | 39.44 dB |
+| the same, device noise off (sndr_quiet) | 47.54 dB | 45.64 dB | 47.48 dB |
+| SNDR at -3 and -6 dBFS | 37.28, 33.06 dB | 36.90, 31.55 dB | 36.30, 32.05 dB |
+| SNDR with 0.5 and 2.7 pF, each at its trimmed code | 41.06, 38.57 dB | 40.19, 34.72 dB | 39.37, 38.33 dB |
+| SNDR at the 6 dB setting | 47.46 dB | 44.68 dB | 47.79 dB |
+| clocks at a rail at 0 dBFS | 14 % | 22 % | 16 % |
 
-The channel bursts start at full scale, 3.5 DAC levels at V_IN, with the level that the balance search's AC points give at the trimmed code (24.1 to 28.4 mV over the corners and elements), and each burst lasts 1.2 us. The TIA's noise rose from 1.18 to 1.30 pA/rtHz to the figures above with the scaled C_FB arms, since at code 63 every C_FB part sits on ELEM. The calibration bench prints the residual's size for the row and its side beside it. Of the nine trims, those at 0.5 pF at slow_cold and fast_hot and at 1.6 pF at fast_hot landed on the heavy-ELEM side, and the others on the light side. The eight mismatch samples at typ with 1.6 pF gave 0.1 to 27.5 fF (residual_mismatch). signoff/pending lists every row and part not met or not built, with the reason, among them the three rows that three recorded attempts leave short (residual, step_sign_first and channel_cs_ends, see the design notes).
+The eight mismatch samples at typ give 40.04 to 40.86 dB (sndr_mismatch). The SNDR rows miss by about 4 dB, and the model shows why. With its device noise off the loop reaches 45.6 to 47.5 dB, and the SNDR falls by 3 to 4 dB for each 3 dB less input, so noise and not overload sets it. The TIA's input-referred noise at the nominal element is 1.13 to 1.24 pA/rtHz against the plan's 0.5, and 93 % of it is the OTA's 7.8 nV/rtHz turned into current by the 4.4 pF at ELEM (design notes). A larger full scale would take VP beyond the TIA's input range at the 6 dB setting, so the TIA's input stage has to be reworked.
 
-In a mismatch sample every MOS and MIM capacitor of the channel carries the kit's mismatch, so the C_C units, the comparators, the TIA and stage 2 all do (checked on the instance parameters of two seeds in the calibration deck).
+The agreement bench (benches/agreement.py) runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone at each corner and compares their 5 MHz tones. It gives 0.299 dB at typ, 0.561 dB at fast_hot and 1.162 dB at slow_cold against 1 dB. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, while the model's spans the whole range. The channel bench shows the same shift of the loop's centre at the corners (design notes).
 
-### SNDR on transistors
+`make noise-compare` runs a 2048-clock transistor record at typ and the model with its device noise off over the same clocks, and prints both in-band noise levels and both SNDRs.
+
+## SNDR on transistors
 
 `make sndr-record` runs the whole channel at typ with one coherent tone at 5.078 MHz for 1024 clocks after 250 ns, and prints the SNDR in 3.125 to 6.875 MHz with a four-term Blackman-Harris window. It was run on a clean clone of commit 67578f2, with the configuration's patience raised to 2 by hand as the target now does. It has not been run on the scaled C_FB arms, the shorter input logic or the full scale set from the DAC level, which came later:
 
@@ -69,17 +104,26 @@ In a mismatch sample every MOS and MIM capacitor of the channel carries the kit'
 
 The same deck, run by hand on the circuits of commit 51a4f1b (the quantizer and stage 2 of the commit before 50130c8, and the schematic TIA), gave 47.75 dB at 0 dBFS and 41.16 dB at -6 dBFS. The first landing's records gave 34.9 dB at 0 dBFS.
 
-### Run time
+## Run time
 
-ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. Run alone, the 1024-clock record at typ (5.37 us) took 33 core-minutes, which is 6.2 core-minutes per simulated microsecond. In the `.ci/run` above, with all eight cores busy, the channel bench printed 14.1 to 15.6 core-minutes per microsecond (`core_minutes_per_us`). That run took 108 minutes of wall time, against the aim of 60. Its calibration bench runs 17 whole-channel searches and its channel bench 10 burst runs of 2.45 us each, twice as long as before, and the channel runs, started after the searches, set the wall time.
+ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. ngspice cuts its truncation tolerance trtol from 7 to 1 wherever XSPICE devices are present, and the channel, calibration and agreement runs set it back to 7, which took 0.43 of the time on a channel slice. In the `.ci/run` above the channel bench printed 6.8 to 8.4 core-minutes per simulated microsecond with all cores busy (14.1 to 15.6 in the run of the previous landing). One channel run (typ, 2.7 pF) stopped with a time step too small at trtol 7 and was run again at trtol 1, as the benches do, and printed 13.7. A channel run took about 28 minutes, a calibration run 9, an agreement run 14, a model run 7 and the decision bench at slow_cold 19. The run took 5592 s of wall time against the aim of 60 minutes. The channel runs at 0.5 and 2.7 pF and at 6 dB, which belong to project rows, started last and set it. The commit after it puts those rows and the decision rows first among the project rows, and that order has not been through `.ci/run`.
 
 ## Use
 
-`make test` builds everything from source (schematics, controller, layout), runs the measurement tests and then both sign-off configurations. `make layout` draws the TIA and the C_C array into build/layout and their picture into doc/core_layout.png. `make sim` runs the whole channel at the typical corner, prints its figures and plots the tracking state to doc/channel_typ.png. `make sndr-record` runs a long single-tone record at typ at 0 and -6 dBFS and prints its SNDR (`CYCLES=2048` for a longer record).
+`make test` builds everything from source (schematics, controller, layout), runs the tests of the measurement code and the model's fits, then both sign-off configurations. `make layout` draws the TIA and the C_C array into build/layout and their picture into doc/core_layout.png.
 
-The sign-off command `signoff` is a required tool, installed on the build machine; only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that everything that fails is on signoff/pending, which lists every row and part not met or not built yet.
+| Target | What it does |
+|---|---|
+| `make sim` | runs the model at typ from model/parameters_typ.txt, prints its SNDR and draws its spectrum to doc/model_spectrum_typ.png, in under a minute |
+| `make model-parameters` | runs the model bench at typ and writes its parameters to model/parameters_typ.txt |
+| `make channel-sim` | runs the whole channel on transistors at typ and draws its tracking state to doc/channel_typ.png |
+| `make sndr-record` | a long single-tone transistor record at typ at 0 and -6 dBFS with its SNDR (`CYCLES=2048` for a longer one) |
+| `make noise-compare` | a 2048-clock transistor record at typ against the model with its device noise off, both in-band noise levels and both SNDRs |
+| `make ctrl-flow` | the controller through the kit's stock OpenROAD flow, as the ctrl_flow bench runs it |
 
-Other tools: ngspice 45 with the kit's OSDI models and XSPICE d_cosim, Icarus Verilog, OpenSTA (`sta`), xschem, Yosys with read_slang, Magic and KLayout with its Python module, and Python 3 with the packages of requirements.txt. The kit is found under `$PDK_ROOT` (default /opt/pdk).
+The sign-off command `signoff` is a required tool, installed on the build machine; only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that everything that fails is on signoff/pending, which lists every row and part not met or not built yet. `signoff run signoff/baker_bridge_core.toml --release` ended in SIGNOFF PASS in the work tree, whose core files are those of 270da9a. On the models configuration `--release` starts every bench again, which takes as long as the run above, and it was stopped after its first checks; with the rows on signoff/pending open it cannot pass.
+
+Other tools: ngspice 45 with the kit's OSDI models and XSPICE d_cosim, Icarus Verilog, Verilator, OpenROAD with its stock flow in `$FLOW_HOME` (default /opt/orfs/flow), OpenSTA (`sta`), xschem, Yosys with read_slang, Magic and KLayout with its Python module, and Python 3 with the packages of requirements.txt. The kit is found under `$PDK_ROOT` (default /opt/pdk).
 
 ## Layout of the repository
 
@@ -89,8 +133,10 @@ Other tools: ngspice 45 with the kit's OSDI models and XSPICE d_cosim, Icarus Ve
 | netlist | SPICE levels above the leaves (bridge, quantizer, channel top) |
 | layout | Magic Tcl scripts that draw the TIA and the C_C array |
 | rtl | the controller in SystemVerilog and its synthesis script |
+| model | the real-number model of the channel, its runner, plots and the parameters that `make sim` reads |
+| flow | the controller's configuration and constraints for the stock OpenROAD flow |
 | benches | ngspice decks and command benches, and the BVD element model |
 | scripts | measurements, netlist conversion, the controller's event model and plotting |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review, design notes and plots |
-| tests | tests of the measurement code with their inputs in tests/cases, and planted faults in tests/faults |
+| doc | datasheet, design review, design notes and plots |
+| tests | tests of the measurement code, the deck runner and the model's fits with their inputs in tests/cases, and planted faults in tests/faults |
