@@ -11,7 +11,7 @@ sys.path[:0] = [str(ROOT / 'scripts'), str(ROOT / 'benches'), str(ROOT / 'model'
 import channel_model  # noqa: E402
 import measure  # noqa: E402
 from bench import environment, run_deck  # noqa: E402
-from channel import BAND, CLOCK, FIRST, FULL_SCALE_LEVELS, RECORD_START, SETTLE, TONE, burst_deck  # noqa: E402
+from channel import BAND, CLOCK, FIRST, FULL_SCALE_LEVELS, RECORD_START, SETTLE, TONE, burst_deck, tracking_state  # noqa: E402
 from model import extract  # noqa: E402
 
 # one full-scale tone from FIRST, compared after the element has rung up
@@ -22,9 +22,7 @@ GAIN_CODE = 3
 
 def transistor_state(folder, header, netlist, code, full_scale, vdd):
     run_deck(folder, 'tone', burst_deck(header, netlist, code, CS_PF, GAIN_CODE, STOP, 'events', full_scale, (TONE, full_scale)))
-    time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
-    instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
-    return instants, measure.state_from_bits(sampled, vdd / 2)
+    return tracking_state(folder, vdd)
 
 
 def printed(log, name):
@@ -39,9 +37,8 @@ def compare_record(folder, record, parameters, vdd):
     the same clocks, with the model's device noise off as the transient has none."""
     frequency = printed(record / 'command.log', 'tone_mhz') * 1e6
     amplitude = printed(record / 'command.log', 'full_scale_mv') * 1e-3
-    time, (clock, *bits) = measure.read_table(record / 'state.txt', 4)
-    instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
-    state = measure.state_from_bits(sampled, vdd / 2)[instants > RECORD_START]
+    instants, state = tracking_state(record, vdd)
+    state = state[instants > RECORD_START]
     cycles = len(state)
 
     executable = channel_model.build(folder / 'verilated')

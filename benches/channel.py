@@ -78,6 +78,13 @@ def full_scale_at(folder, code):
     return FULL_SCALE_LEVELS * dac_step(folder, code)
 
 
+def tracking_state(folder, vdd):
+    """The sampling instants and the tracking state at each clock of a run's state.txt."""
+    time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
+    instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
+    return instants, measure.state_from_bits(sampled, vdd / 2)
+
+
 def supply_power(folder, start, stop):
     time, columns = measure.read_table(folder / 'power.txt', 14)
     return measure.average_power(time, columns[0::2], columns[1::2], start, stop)
@@ -90,9 +97,8 @@ def record(folder, header, netlist, code, cs_pf, gain_code, vdd, cycles, level_d
     stop = RECORD_START + cycles / CLOCK
     amplitude = full_scale * 10 ** (level_db / 20)
     run_deck(folder, 'record', burst_deck(header, netlist, code, cs_pf, gain_code, stop, 'events', full_scale, (frequency, amplitude)))
-    time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
-    instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
-    state = measure.state_from_bits(sampled, vdd / 2)[instants > RECORD_START][-cycles:]
+    instants, state = tracking_state(folder, vdd)
+    state = state[instants > RECORD_START][-cycles:]
     if len(state) != cycles:
         raise SystemExit(f'the record holds {len(state)} clocks, not {cycles}')
     print(f'tone_mhz = {frequency / 1e6:.4f}')
@@ -126,9 +132,7 @@ def main():
     seconds = re.search(r'^Transient analysis time = ([\d.]+)', log, re.M)
     if seconds:
         print(f'core_minutes_per_us = {float(seconds.group(1)) / 60 / (stop * 1e6):.2f}')
-    time, (clock, *bits) = measure.read_table(folder / 'state.txt', 4)
-    instants, sampled = measure.sample_on_edges(time, clock, bits, vdd / 2, 4e-9)
-    state = measure.state_from_bits(sampled, vdd / 2)
+    instants, state = tracking_state(folder, vdd)
     full = measure.tone(instants, state, TONE, FIRST + SETTLE, SECOND)
     reduced = measure.tone(instants, state, TONE, SECOND + SETTLE, stop)
     print(f'tone_full_levels = {full:.4f}')
