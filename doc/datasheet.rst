@@ -188,6 +188,8 @@ The eight mismatch samples at typ give 40.04 to 40.86 dB. The SNDR falls by 3 to
 
 The agreement bench runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone and compares their 5 MHz tones. The model's tone is 0.299 dB above the transistors' at typ, 0.561 dB at fast_hot and 1.162 dB at slow_cold. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, a shift of the loop's centre that the model does not carry.
 
+Over the same 2048 clocks at typ and 0 dBFS, the transistors' in-band noise, with no device noise in the transient, is 2.95 dB below the model's with its device noise off (SNDR 46.84 dB against 44.09 dB), from ``make noise-compare``'s comparison on a transistor record rerun by hand at trtol 1 (README).
+
 Plots
 -----
 

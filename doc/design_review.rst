@@ -161,7 +161,7 @@ The channel of the first landing was run on a copy with other elements, gains an
      - 1024-cycle transistor records gave 34.9 dB at 0 dBFS and 40.9 dB at -3 dBFS.
      - breaks sndr
      - DR-12 fixed, thresholds within 10 mV.
-     - The model carries the measured thresholds, decision and DAC timing and stage 2's swing, and rows ``sndr``, ``sndr_mismatch`` and ``agreement`` judge it. ``make noise-compare`` compares the in-band noise of a 2048-clock transistor record with the model's over the same clocks, device noise off.
+     - The model carries the measured thresholds, decision and DAC timing and stage 2's swing, and rows ``sndr``, ``sndr_mismatch`` and ``agreement`` judge it. ``make noise-compare`` compares the in-band noise of a 2048-clock transistor record with the model's over the same clocks, device noise off. At typ the model's floor was 2.95 dB above the transistors' (README).
    * - DR-19
      - Trials spaced at one ring half period add the rings of earlier short pulses at the read.
      - breaks residual

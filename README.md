@@ -91,7 +91,15 @@ The eight mismatch samples at typ give 40.04 to 40.86 dB (sndr_mismatch). The SN
 
 The agreement bench (benches/agreement.py) runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone at each corner and compares their 5 MHz tones. It gives 0.299 dB at typ, 0.561 dB at fast_hot and 1.162 dB at slow_cold against 1 dB. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, while the model's spans the whole range. The channel bench shows the same shift of the loop's centre at the corners (design notes).
 
-`make noise-compare` runs a 2048-clock transistor record at typ and the model with its device noise off over the same clocks, and prints both in-band noise levels and both SNDRs.
+`make noise-compare` runs a 2048-clock transistor record at typ and the model with its device noise off over the same clocks, and prints both in-band noise levels and both SNDRs. In this round its record stopped at 6.2 us with a time step too small at trtol 7, and the same deck was run again by hand at trtol 1 (159 minutes), which is what the benches now do by themselves. The comparison on that record, by the agreement bench at typ with the record's folder given (as the target runs it), gave the following, with in-band noise in dB of a squared DAC level:
+
+| Over the same 2048 clocks at typ, 0 dBFS | In-band noise | SNDR |
+|---|---|---|
+| whole channel on transistors (no device noise in a transient) | -40.30 dB | 46.84 dB |
+| model, device noise off | -37.35 dB | 44.09 dB |
+| model, device noise on | -34.51 dB | 41.28 dB |
+
+The model's noise-free floor lies 2.95 dB above the transistors', so on this record the model is the more pessimistic of the two, not the kinder. Its 65536-clock record gives 47.54 dB without device noise, so the short records scatter by some 3 dB. Adding the device noise to the transistors' own floor by hand still leaves them below 44 dB.
 
 ## SNDR on transistors
 
