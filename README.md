@@ -4,7 +4,7 @@ Baker-Bridge is one receive channel of an ultrasonic inspection chip whose 5 MHz
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with an empty HOME, which ran both configurations in 5592 s of wall time on 8 cores. The core configuration (the drawn TIA and C_C array, DRC, LVS and the extracted core's loop) ended in SIGNOFF PASS. The models configuration ended in SIGNOFF OPEN, with every failing row on signoff/pending, and its three planted faults were caught. Of the 22 binding rows of the specification, 17 are met at every corner. The table gives each row's figure nearest its limit over the corners, variants and samples. doc/datasheet.rst gives every figure at each corner with its source.
+Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with an empty HOME, which ran both configurations in 5592 s of wall time on 8 cores. The core configuration (the drawn TIA and C_C array, DRC, LVS and the extracted core's loop) ended in SIGNOFF PASS. The models configuration ended in SIGNOFF OPEN, with every failing row on signoff/pending, and its three planted faults were caught. Of the 22 binding rows of the specification, 17 are met at every corner. The table, written by `scripts/datasheet.py --summary` from that run's values, gives each row's figure nearest its limit over the corners, variants and samples. doc/datasheet.rst gives every figure at each corner with its source.
 
 | Row | Limit | Worst | Where | Met |
 |---|---|---|---|---|
