@@ -15,14 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'model'))
 import channel_model  # noqa: E402
 import measure  # noqa: E402
 from bench import FRONT_END, ROOT, balance, code_sources, dac_step, environment, includes, references, run_deck  # noqa: E402
+from channel import BAND, CLOCK, FIRST, FULL_SCALE_LEVELS, TONE  # noqa: E402
 
-CLOCK = 200e6
-TONE = 5e6
-BAND = (3.125e6, 6.875e6)
-FULL_SCALE_LEVELS = 3.5
 RECORD_CYCLES = 65536
 SETTLE_CYCLES = 200
-TONE_START = 50e-9
 BOLTZMANN = 1.380649e-23
 
 
@@ -367,7 +363,7 @@ def sndr(executable, parameters, level_db=0.0, cycles=RECORD_CYCLES, noise=True,
     frequency = (periods | 1) * CLOCK / cycles
     amplitude = FULL_SCALE_LEVELS * parameters['level_step'] * 10 ** (level_db / 20)
     total = cycles + SETTLE_CYCLES
-    _, state, _ = channel_model.run(executable, parameters, (frequency, amplitude, 0.0, TONE_START), total, noise, seed, record)
+    _, state, _ = channel_model.run(executable, parameters, (frequency, amplitude, 0.0, FIRST), total, noise, seed, record)
     record = state[-cycles:]
     return measure.sndr_db(record, CLOCK, frequency, BAND), float(np.mean((record == 0) | (record == 7)))
 

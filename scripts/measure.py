@@ -138,7 +138,7 @@ def band_powers(samples, rate, tone, band, tone_bins=3):
     index = np.arange(count)
     window = (0.35875 - 0.48829 * np.cos(2 * np.pi * index / count) + 0.14128 * np.cos(4 * np.pi * index / count)
               - 0.01168 * np.cos(6 * np.pi * index / count))
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2 * 2 / (window.sum() ** 2 * (window ** 2).mean() / window.mean() ** 2)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2 * 2 / (count * (window ** 2).sum())
     frequencies = np.arange(len(power)) * rate / count
     centre = int(round(tone * count / rate))
     if not band[0] < frequencies[centre] < band[1]:
