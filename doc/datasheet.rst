@@ -4,7 +4,7 @@ Baker-Bridge datasheet
 Description
 -----------
 
-Baker-Bridge is one receive channel for a 5 MHz PZT element built on the die. It digitises the element's motional current with a continuous-time band-pass delta-sigma modulator whose loop filter is the element's own Butterworth-Van Dyke resonance. The feedback DAC drives the element through a capacitive bridge, and a 64-unit capacitor C_C, trimmed at start-up, cancels the element's shunt capacitance C_S so that the TIA sees the motional current alone. Stage 2 amplifies the TIA output by 6 to 24 dB, and a tracking quantizer with two comparators steps a 3-bit state by at most one level a clock. The channel delivers the state and its up and down bits at 200 MHz and holds 44 dB SNDR in 3.125 to 6.875 MHz at full scale.
+Baker-Bridge is one receive channel for a 5 MHz PZT element built on the die. It digitises the element's motional current with a continuous-time band-pass delta-sigma modulator whose loop filter is the element's own Butterworth-Van Dyke resonance. The feedback DAC drives the element through a capacitive bridge, and a 64-unit capacitor C_C, trimmed at start-up, cancels the element's shunt capacitance C_S so that the TIA sees the motional current alone. Stage 2 amplifies the TIA output by 6 to 24 dB, and a tracking quantizer with two comparators steps a 3-bit state by at most one level a clock. The channel delivers the state and its up and down bits at 200 MHz. Its SNDR target is 44 dB in 3.125 to 6.875 MHz at full scale, which the model does not meet yet (`SNDR`_).
 
 The channel is built on IHP SG13G2. The TIA and the C_C array are drawn, and the other analog blocks are schematics. The controller is synthesised SystemVerilog in kit cells.
 
@@ -38,7 +38,7 @@ Pins
      - 200 MHz clock
    * - RST_N
      - input
-     - asynchronous reset, active low. Calibration starts at its release.
+     - asynchronous reset, active low. With the references and static inputs rising together with the supplies, it is held low for at least 2.4 us after the supplies are within range, and as long at every later reset (`Calibration`_). Calibration starts at its release.
    * - CAL_EN
      - input
      - 1 trims C_C after reset, 0 takes C_C from CC_PIN
@@ -130,6 +130,8 @@ Calibration
 
 With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is charged while reset clamps VP to VCM, then six trials run from code 32, most significant bit first. In each trial the TIA is a charge amplifier, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses up for four clocks. A fall of V2 at the read keeps the bit, so the trim lands on the side where ELEM is heavier. CAL_DONE rises 925 ns after the release, CC_TRIM holds the code, and the loop starts tracking. With CAL_EN low, C_C follows CC_PIN and the loop tracks from the release of reset.
 
+The search needs the channel settled when reset is released. VCM, VREFP, VREFN, VQP, VQN and the static inputs must rise with VDDA and VDDD, never ahead of them, and RST_N must be held low for at least 2.4 us after the supplies are within range, and as long at every later reset. The calibration bench ramps all of them together from zero in 100 ns and releases RST_N after that minimum, and every residual figure rests on it. A shorter reset releases VP before the clamp has brought it to VCM. References that lead the supplies leave the TIA's N-input gates, which are coupled through capacitors and biased through rhigh, far from their operating point for tens of microseconds, and their drift turns into a ramp at each read. Either way the search at slow_cold trims far from the balance, and CAL_DONE rises at its usual time, so nothing flags the wrong trim.
+
 R_C
 ~~~
 
@@ -139,6 +141,8 @@ Results
 -------
 
 The table gives every row of the specification and every row the project added, with its limit and its figure at each corner. The source says what was simulated: the real-number model, the whole channel or a block on transistors with the drawn TIA and C_C array extracted, or schematics alone. The noise figure is an estimate from ngspice's .noise analysis, not a transient.
+
+The channel rows (channel_typ, channel, channel_cs_ends and channel_6db) compare the 5 MHz tone of the tracking state in a full-scale burst with four times that of the quarter-scale burst that follows it. They do not compare the tone with V_IN, which differs from it because the loop's gain at 5 MHz is finite.
 
 .. include:: datasheet_results.rst
 

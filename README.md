@@ -50,6 +50,8 @@ Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with 
 | core_pm | at least 55 deg | 74.8 | fast_hot cc_code=63 | yes |
 | cc_dnl | at most 0.3 LSB | 0.206 | fast_hot | yes |
 
+The channel rows (channel_typ, channel, channel_cs_ends and channel_6db) compare the 5 MHz tone of a full-scale burst with four times that of the quarter-scale burst that follows it, not with V_IN.
+
 The five binding rows not met are sndr and sndr_mismatch (the model is bound by the TIA's noise), residual (92.0 fF at slow_cold with 2.7 pF), agreement (1.162 dB at slow_cold) and ctrl_setup (the register clock is late on the kit's slow Liberty). The project rows channel_cs_ends and step_sign_first also miss. residual, channel_cs_ends and step_sign_first are rows that three recorded attempts leave short (design notes), and signoff/pending gives the reason for each.
 
 The TIA and the C_C array are drawn (layout/), and every bench that holds them simulates their extracted netlists. The other blocks are xschem schematics with estimated wire loads in the SPICE levels above them. In a mismatch sample every MOS and MIM capacitor of the channel carries the kit's mismatch, so the C_C units, the comparators, the TIA and stage 2 all do.
@@ -72,7 +74,7 @@ The TIA and the C_C array are drawn (layout/), and every bench that holds them s
 
 The tracking quantizer compares V2 with two thresholds that follow the 3-bit state y, and the controller steps y by at most one level a clock. It registers each decision on CLK delayed by five kit delay cells, 2.14 to 2.18 ns at slow_cold, so UP and DN are the steps that the DAC received. A higher y raises VP, and stage 2 is the loop's one inversion. The C_FB parts of both DAC arms follow the three upper bits of the C_C code, so the DAC level at VP stays within 13 % over elements of 0.5 to 2.7 pF. The constant-gm bias bb_bias feeds the TIA and stage 2.
 
-With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. C_F keeps its 0.13 pF during the search, because a larger C_F in calibration trimmed further from the balance (design notes).
+With CAL_EN high the controller trims C_C after RST_N is released. Every C_C unit is connected while the clamp holds VP, then the search starts at code 32 and runs six trials, most significant bit first. In each trial the TIA is a charge amplifier with a copy of C_F on VP, stage 2 is reset, the quantizer holds the resting V2 on its threshold plates, and the DAC pulses three levels up for four clocks. A fall of V2 keeps the bit, so the trim lands on the heavy-ELEM side. C_F keeps its 0.13 pF during the search, because a larger C_F in calibration trimmed further from the balance (design notes). The search needs a settled channel at the release. VCM, VREFP, VREFN, VQP, VQN and the static inputs must rise with VDDA and VDDD, never ahead of them, and RST_N must be held low for at least 2.4 us after the supplies are within range, and as long at every later reset, as the calibration bench does. Otherwise the search at slow_cold trims far from the balance, and CAL_DONE still rises on time.
 
 ## Model and SNDR
 
