@@ -38,7 +38,7 @@ Pins
      - 200 MHz clock
    * - RST_N
      - input
-     - asynchronous reset, active low. With the references and static inputs rising together with the supplies, it is held low for at least 2.4 us after the supplies are within range, and as long at every later reset (`Calibration`_). Calibration starts at its release.
+     - asynchronous reset, active low. With the references and static inputs rising together with the supplies, it must be held low for at least 2.4 us after the supplies are within range, and as long at every later reset (`Calibration`_). Calibration starts at its release.
    * - CAL_EN
      - input
      - 1 trims C_C after reset, 0 takes C_C from CC_PIN
