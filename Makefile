@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/pcell.py
 doc/core_layout.png: $(LAYOUTS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(LAYOUTS) $@ --size 1200
 
-.PHONY: test sim model-parameters channel-sim sndr-record ctrl-flow noise-compare
+.PHONY: test sim model-parameters model-elements channel-sim sndr-record ctrl-flow noise-compare
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build
@@ -84,6 +84,18 @@ model-parameters: all
 	@grep -q '^param_' $(MODEL_RUN)/command.log || { echo "the model bench printed no parameters"; exit 1; }
 	{ echo '# written by make model-parameters from the model bench at typ, not edited by hand'; \
 		sed -n 's/^param_//p' $(MODEL_RUN)/command.log; } > model/parameters_typ.txt
+
+# The model's SNDR with elements of 0.5 and 2.7 pF, each at its own trimmed code, at every corner.
+# signoff sim exits non-zero while the sndr row misses, so the target checks that both were printed.
+model-elements: all
+	for corner in typ slow_cold fast_hot; do \
+		MODEL_ELEMENTS=1 signoff sim signoff/baker_bridge.toml model --corner $$corner --samples 0 \
+			--out build/signoff/model_elements_$$corner; \
+		log=build/signoff/model_elements_$$corner/spec/model/$${corner}_gain_code_3/command.log; \
+		test "$$(grep -cE '^sndr_cs(05|27)_db = ' $$log)" -eq 2 || \
+			{ echo "the model bench printed no SNDR for the other elements at $$corner"; exit 1; }; \
+		grep -E '^sndr_cs(05|27)_db = ' $$log; \
+	done
 
 # the whole channel on transistors at typ, with its tracking state drawn
 channel-sim: all

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import DAC_SPAN, QUANTIZER_SPAN, ROOT, environment, includes, parse_points, run_deck  # noqa: E402
+from bench import DAC_SPAN, LONG_TRANSIENT, QUANTIZER_SPAN, ROOT, environment, includes, parse_points, run_deck  # noqa: E402
 
 START_CODE = 32
 RAMP = 100e-9
@@ -85,6 +85,7 @@ def decks(header, netlist, folder, cs_pf, vdd):
         '.options method=trap reltol=1e-3 rshunt=1e12',
     ]
     search = circuit + [
+        LONG_TRANSIENT,
         '.control',
         'set wr_singlescale',
         # ngspice lowers trtol from 7 to 1 wherever XSPICE devices are present, and a step limit of

@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'scripts'))
 import measure  # noqa: E402
-from bench import balance, channel_supplies, code_sources, dac_step, environment, includes, run_deck, seed_operating_point  # noqa: E402
+from bench import (LONG_TRANSIENT, balance, channel_supplies, code_sources, dac_step, environment, includes, run_deck,  # noqa: E402
+                   seed_operating_point)
 
 TONE = 5e6
 FULL_SCALE_LEVELS = 3.5
@@ -52,6 +53,7 @@ def burst_deck(header, netlist, code, cs_pf, gain_code, stop, controller, full_s
         # With the controller as events, gear took 1.4 times the points of trapezoidal steps,
         # whatever trtol was, so the bursts run trapezoidal.
         '.options method=trap reltol=1e-3',
+        LONG_TRANSIENT,
         f'.tran 0.1n {stop} 0 0.1n',
         '.control',
         'set wr_singlescale',

@@ -401,7 +401,17 @@ def main():
         for residual_ff, name in ((0, 'sndr_residual_0ff_db'), (50, 'sndr_residual_50ff_db'), (-50, 'sndr_residual_m50ff_db')):
             print(f'{name} = {sndr(executable, {**parameters, "residual": residual_ff * 1e-15}, seed=seed)[0]:.2f}')
 
-        # other elements, each at its own trimmed code, and the 6 dB setting
+        # the 6 dB setting
+        if gain_code == 3:
+            low_gain = {**parameters, **amplifier[0], 'level_step': parameters['level_step'] * 8}
+            value, rails = sndr(executable, low_gain, seed=seed)
+            print(f'sndr_6db_db = {value:.2f}')
+            print(f'rail_share_6db = {rails:.4f}')
+
+    # Other elements, each at its own trimmed code, only where MODEL_ELEMENTS is set (make
+    # model-elements). Their extraction took a third of the bench's time, and the planted stage-2
+    # fault reruns the bench at every corner.
+    if not sample and 'MODEL_ELEMENTS' in os.environ:
         for other, name in ((0.5, 'sndr_cs05_db'), (2.7, 'sndr_cs27_db')):
             other_code, found, _ = element_parameters(folder / f'cs_{other}', header, netlist, other)
             changed = {**parameters, **found, 'level_step': found['level_step'] * 2 ** (3 - gain_code)}
@@ -411,11 +421,6 @@ def main():
             print(f'{name.replace("sndr_", "level_step_").replace("_db", "")}_mv = {found["level_step"] * 1e3:.3f}')
             print(f'{name.replace("sndr_", "residual_").replace("_db", "")}_ff = {found["residual"] * 1e15:.2f}')
             print(f'{name.replace("sndr", "balance_code").replace("_db", "")} = {other_code}')
-        if gain_code == 3:
-            low_gain = {**parameters, **amplifier[0], 'level_step': parameters['level_step'] * 8}
-            value, rails = sndr(executable, low_gain, seed=seed)
-            print(f'sndr_6db_db = {value:.2f}')
-            print(f'rail_share_6db = {rails:.4f}')
 
     print(f'record_seconds = {time.time() - started_records:.1f}')
     print(f'extraction_seconds = {extraction_seconds:.1f}')

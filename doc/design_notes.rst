@@ -220,7 +220,7 @@ trtol held at 1 by the event model
    The trtol option changed nothing on the event-model runs because ngspice resets it to 1 whenever XSPICE devices are present, which made each step seven times stricter than ngspice's default. The control variable xtrtol sets it back to 7. A 90-clock slice of the channel at typ then took 187 s against 430 s, with 8 of the 89 states one level apart, and a calibration search at typ with 1.6 pF took 0.6 of the time and trimmed to 28 where it had trimmed to 29, with the balance at 28.5. The long runs set it.
 
 Event-model runs stopping at trtol 7
-   With xtrtol at 7, a 2048-clock record at typ stopped 6.2 us in and a channel run at typ with 2.7 pF 120 ns in, each with a time step too small of 1.25e-22 s and no node named, each a few hundred picoseconds after a rising clock edge, where the controller's output events fall. This may be why ngspice takes trtol to 1 with XSPICE devices. The cause inside its event breakpoints was not found, so a run that stops this way is run once more at trtol 1 and prints that it was, and a second stop fails the bench.
+   With xtrtol at 7, a 2048-clock record at typ stopped 6.2 us in and a channel run at typ with 2.7 pF 120 ns in, each with a time step too small of 1.25e-22 s and no node named, each a few hundred picoseconds after a rising clock edge, where the controller's output events fall. With XSPICE devices ngspice merges only breakpoints closer than ten times delmin, 1e-20 s under a 0.1 ns step limit. The channel run at typ with 2.7 pF stopped at the same 120.263 ns with breakpoints merged below 0.1 ps and ran through with them merged below 1 ps, so the long runs now set minbreak to 1 ps. A run that still stops this way is run once more at trtol 1 and prints that it was, and a second stop fails the bench.
 
 Trapezoidal integration stopped at fast_hot
    Trapezoidal steps at reltol 1e-3 took the fewest time points on the 60 ns slice (881), but a channel run at fast_hot stopped 470 ns in with a timestep too small at VCM once stage 2 lost its probe source. The stage-2 feedback switches then forward-biased their wells on VCM (see Stage 2). With the controller as events, trapezoidal runs finished at every corner, and the long runs use them.

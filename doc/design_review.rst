@@ -41,7 +41,7 @@ First review
      - k_d, and with it L0, moves by 2:1 over C_S of 0.5 to 2.7 pF and by 13 % more at slow_cold.
      - breaks sndr
      - The operating point was moved to hold 48 dB over k_d of +/- 20 %, and k_d must be held within 20 % across the trim range.
-     - The C_FB parts of both arms switch with CC5 to CC3 (second review, case 1), and row ``kd_spread`` holds k_d within 13 % at every corner. The model prints SNDR at 0.5 and 2.7 pF, each at its own trimmed code (``sndr_cs05_db``, ``sndr_cs27_db``).
+     - The C_FB parts of both arms switch with CC5 to CC3 (second review, case 1), and row ``kd_spread`` holds k_d within 13 % at every corner. ``make model-elements`` has the model bench print SNDR at 0.5 and 2.7 pF, each at its own trimmed code (``sndr_cs05_db``, ``sndr_cs27_db``), outside CI.
    * - DR-6
      - The calibration read sees TIA lag, motional charge and ring rather than the 25 fF signal.
      - breaks residual, cal_time

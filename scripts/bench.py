@@ -37,6 +37,11 @@ def run_deck(folder, name, text):
         raise SystemExit(str(stopped))
 
 
+# KLU factors the whole channel in a third of Sparse's time. With XSPICE devices ngspice keeps
+# breakpoints down to 1e-20 s apart, and the bursts at typ with 2.7 pF stopped at 120 ns with a time
+# step too small between two that lay under a picosecond apart, so closer ones are merged.
+LONG_TRANSIENT = '.options klu minbreak=1e-12'
+
 # the line that gives the long event-model runs ngspice's default truncation tolerance
 DEFAULT_TRTOL = re.compile(r'^set xtrtol=7\n', re.M)
 
@@ -80,7 +85,12 @@ def seed_operating_point(folder, name, text):
         raise SystemExit(f'{name}: the deck has no options line for the operating point shunt')
     run_deck(folder, f'{name}_op', op_deck + '.control\nop\nwrnodev operating_point.txt\n.endc\n.end\n')
     lines = (folder / 'operating_point.txt').read_text().splitlines()
-    nodeset = [re.sub(r'^\.ic ', '.nodeset ', line) for line in lines if line.startswith('.ic ')]
+    # KLU refuses a nodeset on a node that only sources touch, and a node a source holds needs none
+    held = set()
+    for match in re.finditer(r'^v\S*\s+(\S+)\s+(\S+)', circuit, re.I | re.M):
+        held.update(node.lower() for node in match.groups())
+    nodeset = [re.sub(r'^\.ic ', '.nodeset ', line) for line in lines
+               if line.startswith('.ic ') and re.match(r'\.ic v\((\S+)\)', line)[1].lower() not in held]
     if len(nodeset) < 100:
         raise SystemExit(f'{name}: the operating point gave only {len(nodeset)} node voltages')
     (folder / f'{name}_nodeset.spice').write_text('\n'.join(nodeset) + '\n')

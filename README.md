@@ -126,6 +126,7 @@ ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. Th
 |---|---|
 | `make sim` | runs the model at typ from model/parameters_typ.txt, prints its SNDR and draws its spectrum to doc/model_spectrum_typ.png, in under a minute |
 | `make model-parameters` | runs the model bench at typ and writes its parameters to model/parameters_typ.txt |
+| `make model-elements` | runs the model bench at every corner with MODEL_ELEMENTS set, which adds its SNDR with elements of 0.5 and 2.7 pF, each at its own trimmed code |
 | `make channel-sim` | runs the whole channel on transistors at typ and draws its tracking state to doc/channel_typ.png |
 | `make sndr-record` | a long single-tone transistor record at typ at 0 and -6 dBFS with its SNDR (`CYCLES=2048` for a longer one) |
 | `make noise-compare` | a 2048-clock transistor record at typ against the model with its device noise off, both in-band noise levels and both SNDRs |
