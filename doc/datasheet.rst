@@ -149,7 +149,7 @@ The channel rows (channel_typ, channel, channel_cs_ends and channel_6db) compare
 SNDR
 ----
 
-The SNDR rows are judged on the real-number model, which takes every parameter from block simulations at the same corner and runs a 65536-clock record with a coherent tone near 5 MHz at the highest gain. The figures below come from the model bench (``model``) of the run named under Results, with C_S of 1.6 pF unless a column says otherwise, each element at its own trimmed code.
+The SNDR rows are judged on the real-number model, which takes every parameter from block simulations at the same corner and runs a 65536-clock record with a coherent tone near 5 MHz at the highest gain. The figures below come from the model bench (``model``) of the run named under Results, with C_S of 1.6 pF, except the 0.5 pF and 2.7 pF columns, each element at its own trimmed code. Those two columns come from ``make model-elements``, which CI does not run. They are the figures that the model bench printed in the clean-clone run of commit 270da9a, and ``make model-elements`` at typ on commit 5f6d157 printed the same.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The SNDR rows are judged on the real-number model, which takes every parameter f
 
 The eight mismatch samples at typ give 40.04 to 40.86 dB. The SNDR falls by 3 to 4 dB for each 3 dB of input, so noise and not overload sets it. With the device noise off the loop reaches 45.6 to 47.5 dB, and the TIA's input-referred noise of 1.13 to 1.24 pA/rtHz at the nominal element, with R_m's 0.59 pA/rtHz, keeps the channel near 40 dB. The sndr and sndr_mismatch rows are therefore not met, and the TIA's noise has to fall to about 0.5 pA/rtHz.
 
-The agreement bench runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone and compares their 5 MHz tones. The model's tone is 0.299 dB above the transistors' at typ, 0.561 dB at fast_hot and 1.162 dB at slow_cold. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, a shift of the loop's centre that the model does not carry.
+The agreement bench runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone and compares their 5 MHz tones. The model's tone is 0.307 dB above the transistors' at typ, 0.569 dB at fast_hot and 1.162 dB at slow_cold. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, a shift of the loop's centre that the model does not carry.
 
 Over the same 2048 clocks at typ and 0 dBFS, the transistors' in-band noise, with no device noise in the transient, is 2.95 dB below the model's with its device noise off (SNDR 46.84 dB against 44.09 dB), from ``make noise-compare``'s comparison on a transistor record rerun by hand at trtol 1 (README).
 

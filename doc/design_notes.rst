@@ -220,7 +220,10 @@ trtol held at 1 by the event model
    The trtol option changed nothing on the event-model runs because ngspice resets it to 1 whenever XSPICE devices are present, which made each step seven times stricter than ngspice's default. The control variable xtrtol sets it back to 7. A 90-clock slice of the channel at typ then took 187 s against 430 s, with 8 of the 89 states one level apart, and a calibration search at typ with 1.6 pF took 0.6 of the time and trimmed to 28 where it had trimmed to 29, with the balance at 28.5. The long runs set it.
 
 Event-model runs stopping at trtol 7
-   With xtrtol at 7, a 2048-clock record at typ stopped 6.2 us in and a channel run at typ with 2.7 pF 120 ns in, each with a time step too small of 1.25e-22 s and no node named, each a few hundred picoseconds after a rising clock edge, where the controller's output events fall. With XSPICE devices ngspice merges only breakpoints closer than ten times delmin, 1e-20 s under a 0.1 ns step limit. The channel run at typ with 2.7 pF stopped at the same 120.263 ns with breakpoints merged below 0.1 ps and ran through with them merged below 1 ps, so the long runs now set minbreak to 1 ps. A run that still stops this way is run once more at trtol 1 and prints that it was, and a second stop fails the bench.
+   With xtrtol at 7, a 2048-clock record at typ stopped 6.2 us in and a channel run at typ with 2.7 pF 120 ns in, each with a time step too small of 1.25e-22 s and no node named, each a few hundred picoseconds after a rising clock edge, where the controller's output events fall. With XSPICE devices ngspice merges only breakpoints closer than ten times delmin, 1e-20 s under a 0.1 ns step limit. The channel run at typ with 2.7 pF stopped at the same 120.263 ns with breakpoints merged below 0.1 ps and ran through with them merged below 1 ps, so the long runs now set minbreak to 1 ps. A run that still stops this way is run once more at trtol 1 and prints that it was, and a second stop fails the bench. In the clean-clone run of commit 5f6d157 the channel run at slow_cold with 2.7 pF still stopped this way 1.41 us in, and ran through at trtol 1.
+
+CI run over its time limit
+   The landing CI of a commit that changed documents alone ran past its 7200 s limit, and a clean-clone run of the same circuits (commit 5c01bff) took 8104 s, 6799 s in the models configuration's spec check with all eight cores busy and 1268 s in its faults. Its channel bench printed 11.4 to 13.4 core-minutes per simulated microsecond, against 6.8 to 8.4 in the clean-clone run of commit 270da9a, whose circuits differ little, so the machine's speed alone moved the time by about two to one. The long transients now factor with KLU and merge breakpoints closer than 1 ps, and the model's SNDR with elements of 0.5 and 2.7 pF, two more records at each corner that the stage-2 fault also ran again at three corners, moved to ``make model-elements``. The clean-clone run of commit 5f6d157 took 3892 s, 3419 s in the spec check and 454 s in the faults.
 
 Trapezoidal integration stopped at fast_hot
    Trapezoidal steps at reltol 1e-3 took the fewest time points on the 60 ns slice (881), but a channel run at fast_hot stopped 470 ns in with a timestep too small at VCM once stage 2 lost its probe source. The stage-2 feedback switches then forward-biased their wells on VCM (see Stage 2). With the controller as events, trapezoidal runs finished at every corner, and the long runs use them.

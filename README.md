@@ -4,7 +4,7 @@ Baker-Bridge is one receive channel of an ultrasonic inspection chip whose 5 MHz
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with an empty HOME, which ran both configurations in 5592 s of wall time on 8 cores. The core configuration (the drawn TIA and C_C array, DRC, LVS and the extracted core's loop) ended in SIGNOFF PASS. The models configuration ended in SIGNOFF OPEN, with every failing row on signoff/pending, and its three planted faults were caught. Of the 22 binding rows of the specification, 17 are met at every corner. The table, written by `scripts/datasheet.py --summary` from that run's values, gives each row's figure nearest its limit over the corners, variants and samples. doc/datasheet.rst gives every figure at each corner with its source.
+Every figure below comes from `.ci/run` on a clean clone of commit 5f6d157 with an empty HOME, which ran both configurations in 3892 s of wall time on 8 cores. The core configuration (the drawn TIA and C_C array, DRC, LVS and the extracted core's loop) ended in SIGNOFF PASS. The models configuration ended in SIGNOFF OPEN, with every failing row on signoff/pending, and its three planted faults were caught. Of the 22 binding rows of the specification, 17 are met at every corner. The table, written by `scripts/datasheet.py --summary` from that run's values, gives each row's figure nearest its limit over the corners, variants and samples. doc/datasheet.rst gives every figure at each corner with its source.
 
 | Row | Limit | Worst | Where | Met |
 |---|---|---|---|---|
@@ -21,8 +21,8 @@ Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with 
 | stage2_gain_24db | at least 23 dB, at most 25 dB | 24.12 | fast_hot gain_code=3 | yes |
 | stage2_pm | at least 55 deg | 66.54 | slow_cold gain_code=0 | yes |
 | bias_start | at most 2 us | -0.1083 | slow_cold ramp_us=1 | yes |
-| power | at most 1.5 mW | 1.071 | typ | yes |
-| channel_typ | at most 1 dB | 0.056 | typ | yes |
+| power | at most 1.5 mW | 1.07 | typ | yes |
+| channel_typ | at most 1 dB | 0.138 | typ | yes |
 | channel | at most 1 dB | 0.881 | slow_cold | yes |
 | agreement | at most 1 dB | 1.162 | slow_cold | no |
 | ctrl_bench | at most 0 | 0 | typ | yes |
@@ -30,10 +30,10 @@ Every figure below comes from `.ci/run` on a clean clone of commit 270da9a with 
 | ctrl_setup | at least 0 ns | -1.18 | typ | no |
 | ctrl_hold | at least 0 ns | 0.12 | typ | yes |
 | ctrl_route | at most 0 | 0 | typ | yes |
-| channel_cs_ends | at most 1 | 1.076 | fast_hot cs_pf=0.5 | no |
-| channel_6db | at most 1 | 0.133 | slow_cold gain_code=0 | yes |
+| channel_cs_ends | at most 1 | 1.05 | fast_hot cs_pf=0.5 | no |
+| channel_6db | at most 1 | 0.009 | slow_cold gain_code=0 | yes |
 | decision_late | at most 0 | 0 | typ | yes |
-| decision_margin | at least 0.001 ns | 0.5648 | slow_cold | yes |
+| decision_margin | at least 0.001 ns | 0.5679 | slow_cold | yes |
 | stage2_reset | at most 5 mV | 0.5099 | slow_cold gain_code=3 | yes |
 | sndr_quiet | at least 44 dB | 45.64 | slow_cold gain_code=3 | yes |
 | startup_vp | at most 10 mV | 4.064 | slow_cold | yes |
@@ -80,18 +80,18 @@ With CAL_EN high the controller trims C_C after RST_N is released. Every C_C uni
 
 model/bb_model.sv is a real-number model of the channel in SystemVerilog, run in Verilator. Between clock edges it integrates the BVD element with its source, VP stepping to each DAC level and relaxing to VCM through its bias path, the bridge residual as a current into ELEM, the TIA as its measured follow of VP and transimpedance (each fitted with two to four poles), and stage 2 with two poles, its gain at 5 MHz and its measured swing. At each edge it applies the comparators' thresholds as the capacitor DACs put them, the decision time and its regeneration, the register clock and the DAC's delay and settling, and it runs the controller's own RTL. Seeded noise sources take the TIA's and stage 2's densities from .noise and R_m's from its resistance. The model bench (benches/model.py) takes every parameter from block simulations at its corner through the sign-off's header and netlist, then runs 65536-clock records.
 
-| Figure (model bench, clean-clone run of 270da9a) | typ | slow_cold | fast_hot |
+| Figure (model bench, clean-clone run of 5f6d157) | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | SNDR at 0 dBFS, 1.6 pF (sndr) | 40.70 dB | 40.01 dB | 39.44 dB |
 | the same, device noise off (sndr_quiet) | 47.54 dB | 45.64 dB | 47.48 dB |
 | SNDR at -3 and -6 dBFS | 37.28, 33.06 dB | 36.90, 31.55 dB | 36.30, 32.05 dB |
-| SNDR with 0.5 and 2.7 pF, each at its trimmed code | 41.06, 38.57 dB | 40.19, 34.72 dB | 39.37, 38.33 dB |
+| SNDR with 0.5 and 2.7 pF, each at its trimmed code (`make model-elements`) | 41.06, 38.57 dB | 40.19, 34.72 dB | 39.37, 38.33 dB |
 | SNDR at the 6 dB setting | 47.46 dB | 44.68 dB | 47.79 dB |
 | clocks at a rail at 0 dBFS | 14 % | 22 % | 16 % |
 
-The eight mismatch samples at typ give 40.04 to 40.86 dB (sndr_mismatch). The SNDR rows miss by about 4 dB, and the model shows why. With its device noise off the loop reaches 45.6 to 47.5 dB, and the SNDR falls by 3 to 4 dB for each 3 dB less input, so noise and not overload sets it. The TIA's input-referred noise at the nominal element is 1.13 to 1.24 pA/rtHz against the plan's 0.5, and 93 % of it is the OTA's 7.8 nV/rtHz turned into current by the 4.4 pF at ELEM (design notes). A larger full scale would take VP beyond the TIA's input range at the 6 dB setting, so the TIA's input stage has to be reworked.
+The row with elements of 0.5 and 2.7 pF gives what the model bench printed in the clean-clone run of 270da9a. CI no longer runs it, and `make model-elements` at typ on 5f6d157 printed the same. The eight mismatch samples at typ give 40.04 to 40.86 dB (sndr_mismatch). The SNDR rows miss by about 4 dB, and the model shows why. With its device noise off the loop reaches 45.6 to 47.5 dB, and the SNDR falls by 3 to 4 dB for each 3 dB less input, so noise and not overload sets it. The TIA's input-referred noise at the nominal element is 1.13 to 1.24 pA/rtHz against the plan's 0.5, and 93 % of it is the OTA's 7.8 nV/rtHz turned into current by the 4.4 pF at ELEM (design notes). A larger full scale would take VP beyond the TIA's input range at the 6 dB setting, so the TIA's input stage has to be reworked.
 
-The agreement bench (benches/agreement.py) runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone at each corner and compares their 5 MHz tones. It gives 0.299 dB at typ, 0.561 dB at fast_hot and 1.162 dB at slow_cold against 1 dB. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, while the model's spans the whole range. The channel bench shows the same shift of the loop's centre at the corners (design notes).
+The agreement bench (benches/agreement.py) runs the whole channel on transistors and the model for the same 250 clocks with the same full-scale tone at each corner and compares their 5 MHz tones. It gives 0.307 dB at typ, 0.569 dB at fast_hot and 1.162 dB at slow_cold against 1 dB. At slow_cold the transistors' state sits at 0 on 43 % of the clocks and never reaches 7, while the model's spans the whole range. The channel bench shows the same shift of the loop's centre at the corners (design notes).
 
 `make noise-compare` runs a 2048-clock transistor record at typ and the model with its device noise off over the same clocks, and prints both in-band noise levels and both SNDRs. In this round its record stopped at 6.2 us with a time step too small at trtol 7, and the same deck was run again by hand at trtol 1 (159 minutes), which is what the benches now do by themselves. The comparison on that record, by the agreement bench at typ with the record's folder given (as the target runs it), gave the following, with in-band noise in dB of a squared DAC level:
 
@@ -116,7 +116,7 @@ The same deck, run by hand on the circuits of commit 51a4f1b (the quantizer and 
 
 ## Run time
 
-ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. ngspice cuts its truncation tolerance trtol from 7 to 1 wherever XSPICE devices are present, and the channel, calibration and agreement runs set it back to 7, which took 0.43 of the time on a channel slice. In the `.ci/run` above the channel bench printed 6.8 to 8.4 core-minutes per simulated microsecond with all cores busy (14.1 to 15.6 in the run of the previous landing). One channel run (typ, 2.7 pF) stopped with a time step too small at trtol 7 and was run again at trtol 1, as the benches do, and printed 13.7. A channel run took about 28 minutes, a calibration run 9, an agreement run 14, a model run 7 and the decision bench at slow_cold 19. The run took 5592 s of wall time against the aim of 60 minutes. The channel runs at 0.5 and 2.7 pF and at 6 dB, which belong to project rows, started last and set it. The commit after it puts those rows and the decision rows first among the project rows, and that order has not been through `.ci/run`.
+ngspice evaluates each SG13G2 transistor in about 12 us per Newton iteration. The long runs take the controller as an Icarus d_cosim of its synthesised netlist behind kit-cell delay cells, receivers and output drivers, with trapezoidal steps. ngspice cuts its truncation tolerance trtol from 7 to 1 wherever XSPICE devices are present, and the channel, calibration and agreement runs set it back to 7, which took 0.43 of the time on a channel slice. The long transients factor their matrix with KLU, which took 0.9 of the time of the default solver on a 150 ns channel slice, and merge breakpoints closer than 1 ps (design notes). In the `.ci/run` above the channel bench printed 4.3 to 5.1 core-minutes per simulated microsecond with all cores busy. A clean-clone run of commit 5c01bff, whose circuits are the same, printed 11.4 to 13.4 without KLU on the same kind of machine a day earlier, so the machine's own speed moves the run time by more than two to one. One channel run (slow_cold, 2.7 pF) stopped with a time step too small at trtol 7, 1.41 us in, and was run again at trtol 1, as the benches do, and printed 7.9. A channel run took 11 to 13 minutes (26 with that rerun), a calibration run 5 to 15, an agreement run 9 to 10, a model run 3 to 4 and a decision run 7 to 8. The run took 3892 s of wall time against the aim of 60 minutes, 3419 s of it in the models configuration's spec check and 454 s in its faults.
 
 ## Use
 
