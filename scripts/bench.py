@@ -85,7 +85,7 @@ def seed_operating_point(folder, name, text):
         raise SystemExit(f'{name}: the deck has no options line for the operating point shunt')
     run_deck(folder, f'{name}_op', op_deck + '.control\nop\nwrnodev operating_point.txt\n.endc\n.end\n')
     lines = (folder / 'operating_point.txt').read_text().splitlines()
-    # KLU refuses a nodeset on a node that only sources touch, and a node a source holds needs none
+    # KLU refused a nodeset on node mid, which only sources touch, so no node of a voltage source takes one
     held = set()
     for match in re.finditer(r'^v\S*\s+(\S+)\s+(\S+)', circuit, re.I | re.M):
         held.update(node.lower() for node in match.groups())
